@@ -1,0 +1,41 @@
+import numpy as np
+import pytest
+
+from eldlogratio import spectra
+
+FREQUENCY = np.logspace(0, 6, 601)
+
+
+def test_bandwidth_of_a_single_pole():
+    response = 0.034 / (1 + 1j * FREQUENCY / 4e3)
+    assert spectra.bandwidth(FREQUENCY, response) == pytest.approx(4e3, rel=0.01)
+
+
+def test_bandwidth_scales_with_the_pole():
+    slow = spectra.bandwidth(FREQUENCY, 1 / (1 + 1j * FREQUENCY / 2e3))
+    fast = spectra.bandwidth(FREQUENCY, 1 / (1 + 1j * FREQUENCY / 4e3))
+    assert fast / slow == pytest.approx(2.0, rel=0.01)
+
+
+def test_flat_response_fails():
+    with pytest.raises(ValueError):
+        spectra.bandwidth(FREQUENCY, np.ones(FREQUENCY.shape))
+
+
+def test_white_noise_integrates_to_its_band():
+    density = np.full(FREQUENCY.shape, 10e-9)
+    rms = spectra.integrated_rms(FREQUENCY, density, 10, 1e3)
+    assert rms == pytest.approx(10e-9 * np.sqrt(990), rel=1e-3)
+
+
+def test_flicker_noise_integrates_to_its_log():
+    density = 1e-6 / np.sqrt(FREQUENCY)
+    rms = spectra.integrated_rms(FREQUENCY, density, 10, 1e3)
+    assert rms == pytest.approx(1e-6 * np.sqrt(np.log(100)), rel=2e-3)
+
+
+def test_band_not_covered_fails():
+    with pytest.raises(ValueError):
+        spectra.integrated_rms(FREQUENCY[120:], np.full(FREQUENCY[120:].shape, 1e-9), 10, 1e3)
+    with pytest.raises(ValueError):
+        spectra.integrated_rms(FREQUENCY, np.ones(5), 10, 1e3)
