@@ -3,10 +3,16 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists
-all: netlists
+.PHONY: all netlists rtl
+all: netlists rtl
 
 netlists: $(NETLISTS)
+
+rtl: build/rtl/sequencer.vvp
+
+build/rtl/sequencer.vvp: rtl/sequencer.sv rtl/sequencer_cosim.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -o $@ $^
 
 # xschem needs a .xschem folder in HOME and a private undo store when runs overlap
 build/xschem/%.spice: cells/%.sch

@@ -34,8 +34,8 @@ module sequencer #(
   // test_en is asynchronous to clk
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      test_en_sync <= 2'b00;
-      test_en_last <= 1'b0;
+      test_en_sync <= 2'b11;
+      test_en_last <= 1'b1;
     end else begin
       test_en_sync <= {test_en_sync[0], test_en};
       test_en_last <= test_en_sync[1];
@@ -43,13 +43,14 @@ module sequencer #(
   end
 
   // only a rising edge seen while idle starts a run, and test_en must have
-  // been low in idle since the last run, so a held level never restarts it
+  // been low in idle since the last run or the reset, so a level held high
+  // never starts or restarts one
   assign start = armed && (state == IDLE) && test_en_sync[1] && !test_en_last;
   assign hold_done = (count == COUNT_WIDTH'(HOLD_CYCLES - 1));
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      armed <= 1'b1;
+      armed <= 1'b0;
     end else if (start) begin
       armed <= 1'b0;
     end else if (state == IDLE && !test_en_sync[1]) begin

@@ -1,0 +1,166 @@
+"""Figures from the files that a bench deck writes into its run folder.
+
+Run as `python3 -m eldlogratio.post BENCH` from the project root, with
+SIGNOFF_DIR naming the run folder. Each figure is printed as `name = value`.
+"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import loopgain, spectra, tester, transient
+from .tables import column, read_table
+
+# tester reads within 0.1 % of ratio of the settled output
+SETTLE_BAND_RATIO = 1e-3
+STEP_CURRENTS_NA = (20.0, 50.0, 125.0, 250.0, 400.0)
+NOISE_BAND_HZ = (10.0, 1e3)
+
+
+def emit(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+def only_interval(time, logic, name):
+    threshold = 0.5 * float(np.max(logic))
+    if not threshold > 0:
+        raise ValueError(f"{name} never rises")
+    intervals = transient.high_intervals(time, logic, threshold)
+    if len(intervals) != 1:
+        raise ValueError(f"{name} is high {len(intervals)} times, expected once")
+    return intervals[0]
+
+
+def function(folder):
+    table = read_table(folder / "function.txt")
+    time = column(table, "time")
+    output = column(table, "out")
+    test = column(table, "test")
+
+    readings = {}
+    for name in tester.TEST_RATIOS:
+        start, end = only_interval(time, column(table, name), name)
+        readings[name] = transient.reading(time, output, start, end)
+    fitted = tester.fit(readings)
+    emit("offset_mv", 1e3 * fitted.offset)
+    emit("slope_mv", 1e3 * fitted.slope)
+
+    test_end = only_interval(time, test, "test")[1]
+    signal = column(table, "iy_na")
+    reference = column(table, "ix_na")
+    after = time > test_end
+    errors = []
+    first_window = None
+    for current in STEP_CURRENTS_NA:
+        inside = np.nonzero(after & (np.abs(signal - current) < 1e-3 * current))[0]
+        if inside.size < 2:
+            raise ValueError(f"no window with Iy at {current:g} nA after test mode")
+        start, end = time[inside[0]], time[inside[-1]]
+        if first_window is None:
+            first_window = (start, end)
+        value = transient.reading(time, output, start, end)
+        ratio = current / float(reference[inside[-1]])
+        error = float(tester.ratio_errors_pct(fitted, [value], [ratio])[0])
+        emit(f"error_{current:g}n_pct", error)
+        errors.append(error)
+    emit("error_pct", abs(tester.worst(errors)))
+
+    # output after test mode, against its settled value at the first step
+    final = transient.reading(time, output, *first_window)
+    band = fitted.slope * np.log1p(SETTLE_BAND_RATIO)
+    settle = transient.settling_time(time, output, test_end, final, band)
+    emit("settle_us", 1e6 * settle)
+
+
+def conformance(folder):
+    readings = {}
+    points = []
+    for line in (folder / "conformance.txt").read_text().splitlines():
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != 2:
+            raise ValueError(f"conformance.txt: cannot read {line!r}")
+        key, value = fields[0], float(fields[1])
+        if key in tester.TEST_RATIOS:
+            readings[key] = value
+        else:
+            points.append((float(key), value))
+    if len(points) < 2:
+        raise ValueError("conformance.txt: fewer than two swept points")
+    fitted = tester.fit(readings)
+    ratios, values = zip(*points)
+    errors = tester.ratio_errors_pct(fitted, values, ratios)
+    emit("slope_mv", 1e3 * fitted.slope)
+    emit("error_pct", abs(tester.worst(errors)))
+
+
+def loop_margin(folder, stem, kind):
+    first = read_table(folder / f"{stem}_v.txt")
+    second = read_table(folder / f"{stem}_i.txt")
+    frequency = column(first, "frequency")
+    if not np.allclose(frequency, column(second, "frequency")):
+        raise ValueError(f"{stem}: the two injections differ in frequency")
+    vx = loopgain.mode(column(first, "vxp"), column(first, "vxn"), kind)
+    i2 = -loopgain.mode(column(second, "ivp"), column(second, "ivn"), kind)
+    return loopgain.phase_margin(frequency, loopgain.tian(vx, i2))
+
+
+def stability(folder):
+    loops = {
+        "pm_log_deg": ("log", "dm"),
+        "pm_log_cm_deg": ("log", "cm"),
+        "pm_gain_deg": ("gain", "dm"),
+        "pm_gain_cm_deg": ("gain", "cm"),
+    }
+    for figure, (loop, kind) in loops.items():
+        stems = sorted(path.name[:-6] for path in folder.glob(f"{loop}_{kind}_*_v.txt"))
+        if not stems:
+            raise ValueError(f"no loop-gain files for {loop} {kind}")
+        margins = []
+        for stem in stems:
+            margin, crossover = loop_margin(folder, stem, kind)
+            emit(f"{stem}_deg", margin)
+            emit(f"{stem}_khz", crossover / 1e3)
+            margins.append(margin)
+        emit(figure, min(margins))
+
+
+def response(folder):
+    table = read_table(folder / "response.txt")
+    emit("bw_khz", spectra.bandwidth(column(table, "frequency"), column(table, "out")) / 1e3)
+
+
+def noise(folder):
+    table = read_table(folder / "noise.txt")
+    rms = spectra.integrated_rms(column(table, "frequency"), column(table, "onoise_spectrum"), *NOISE_BAND_HZ)
+    slope = float((folder / "slope.txt").read_text().split()[-1])
+    emit("noise_uv", 1e6 * rms)
+    emit("ratio_noise_pct", tester.ratio_noise_pct(rms, slope))
+
+
+BENCHES = {
+    "function": function,
+    "conformance": conformance,
+    "stability": stability,
+    "response": response,
+    "noise": noise,
+}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: python3 -m eldlogratio.post {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+    BENCHES[argv[1]](Path(folder))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

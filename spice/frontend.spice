@@ -1,0 +1,30 @@
+* eldlogratio front end, top level of the analog blocks
+
+.subckt frontend pdx pdy logp logn outp outn iref test enable_quarter enable_unity enable_double vdd vss
+
+* switch drivers, true and complement of each control
+xtest_true test_true test vdd vss sg13g2_buf_1
+xtest_comp test_b test vdd vss sg13g2_inv_1
+xquarter_true quarter_true enable_quarter vdd vss sg13g2_buf_1
+xquarter_comp quarter_b enable_quarter vdd vss sg13g2_inv_1
+xunity_true unity_true enable_unity vdd vss sg13g2_buf_1
+xunity_comp unity_b enable_unity vdd vss sg13g2_inv_1
+xdouble_true double_true enable_double vdd vss sg13g2_buf_1
+xdouble_comp double_b enable_double vdd vss sg13g2_inv_1
+
+xbias iref ilog igain itest test_true test_b vcm vdd vss bias
+xtestpath pdx pdy inx iny test_true test_b quarter_true quarter_b unity_true unity_b double_true double_b
++ itest vcm vdd vss testpath
+xlog inx iny logp logn vcm ilog vdd vss logstage
+xgain logp logn outp outn vcm igain vdd vss gainstage
+
+* estimated wire loads between the blocks
+cwire_inx inx vss 60f
+cwire_iny iny vss 60f
+cwire_logp logp vss 30f
+cwire_logn logn vss 30f
+cwire_vcm vcm vss 40f
+cwire_test test_true vss 20f
+cwire_test_b test_b vss 20f
+
+.ends frontend
