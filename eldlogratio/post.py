@@ -70,7 +70,8 @@ def function(folder):
     # output after test mode, against its settled value at the first step
     final = transient.reading(time, output, *first_window)
     band = fitted.slope * np.log1p(SETTLE_BAND_RATIO)
-    settle = transient.settling_time(time, output, test_end, final, band)
+    before_step = time < first_window[1]
+    settle = transient.settling_time(time[before_step], output[before_step], test_end, final, band)
     emit("settle_us", 1e6 * settle)
 
 

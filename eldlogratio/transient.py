@@ -23,7 +23,8 @@ def reading(time, signal, start, end, share=0.2):
     signal = np.asarray(signal, dtype=float)
     if not end > start:
         raise ValueError("empty interval")
-    window = (time >= end - share * (end - start)) & (time <= end)
+    # the sample at end already belongs to the next state
+    window = (time >= end - share * (end - start)) & (time < end)
     if np.count_nonzero(window) < 2:
         raise ValueError(f"fewer than two samples from {end - share * (end - start):.4g} to {end:.4g} s")
     return float(np.trapezoid(signal[window], time[window]) / (time[window][-1] - time[window][0]))

@@ -1,0 +1,150 @@
+import numpy as np
+import pytest
+
+from eldlogratio import post
+
+OFFSET = 0.012
+SLOPE = 0.28
+
+
+def write_table(path, names, columns):
+    lines = [" ".join(names)]
+    for row in zip(*columns):
+        lines.append(" ".join(f"{value:.12e}" for value in row))
+    path.write_text("\n".join(lines) + "\n")
+
+
+def function_record(path, bump_400n=1.0, settle_tau=50e-6):
+    time = np.linspace(0.0, 9e-3, 9001)
+    test_windows = {"quarter": (0.5e-3, 1.5e-3, 0.25), "unity": (1.5e-3, 2.5e-3, 1.0), "double": (2.5e-3, 3.5e-3, 2.0)}
+    steps = [(3.5e-3, 5e-3, 20.0), (5e-3, 6e-3, 50.0), (6e-3, 7e-3, 125.0), (7e-3, 8e-3, 250.0), (8e-3, 9.1e-3, 400.0)]
+    columns = {name: np.zeros_like(time) for name in ("out", "test", "quarter", "unity", "double", "ix_na", "iy_na")}
+    columns["ix_na"][:] = 125.0
+    columns["iy_na"][:] = 20.0
+    ratio = np.full_like(time, 20.0 / 125.0)
+    for name, (start, end, value) in test_windows.items():
+        inside = (time >= start) & (time < end)
+        columns[name][inside] = 1.2
+        columns["test"][inside] = 1.2
+        ratio[inside] = value
+    for start, end, current in steps:
+        inside = (time >= start) & (time < end)
+        columns["iy_na"][inside] = current
+        ratio[inside] = current / 125.0 * (bump_400n if current == 400.0 else 1.0)
+    out = OFFSET + SLOPE * np.log(ratio)
+    # first-order recovery after test mode
+    after = time >= 3.5e-3
+    out[after] += 0.05 * np.exp(-(time[after] - 3.5e-3) / settle_tau)
+    columns["out"] = out
+    names = ["time"] + list(columns)
+    write_table(path / "function.txt", names, [time] + list(columns.values()))
+
+
+def figures(capsys):
+    found = {}
+    for line in capsys.readouterr().out.splitlines():
+        name, value = line.split(" = ")
+        found[name] = float(value)
+    return found
+
+
+def test_function_exact_record(tmp_path, capsys):
+    function_record(tmp_path)
+    post.function(tmp_path)
+    found = figures(capsys)
+    assert found["error_pct"] < 1e-3
+    assert found["slope_mv"] == pytest.approx(1e3 * SLOPE, rel=1e-6)
+    assert found["offset_mv"] == pytest.approx(1e3 * OFFSET, rel=1e-6)
+    # 0.05 V decays to 0.1 % of ratio (0.28 mV) after tau * ln(0.05 / 0.28e-3)
+    assert found["settle_us"] == pytest.approx(50 * np.log(0.05 / (SLOPE * np.log1p(1e-3))), rel=0.03)
+
+
+def test_function_finds_a_two_percent_error_at_one_end(tmp_path, capsys):
+    function_record(tmp_path, bump_400n=1.02)
+    post.function(tmp_path)
+    found = figures(capsys)
+    assert found["error_pct"] == pytest.approx(2.0, rel=1e-3)
+    assert found["error_400n_pct"] == pytest.approx(2.0, rel=1e-3)
+    assert abs(found["error_20n_pct"]) < 1e-3
+
+
+def test_function_low_end_error_is_worst_in_either_order(tmp_path, capsys):
+    function_record(tmp_path, bump_400n=0.985)
+    post.function(tmp_path)
+    found = figures(capsys)
+    assert found["error_pct"] == pytest.approx(1.5, rel=1e-3)
+
+
+def test_function_missing_record_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        post.function(tmp_path)
+
+
+def test_function_missing_step_fails(tmp_path):
+    function_record(tmp_path)
+    text = (tmp_path / "function.txt").read_text().replace(" 2.500000000000e+02\n", " 2.600000000000e+02\n")
+    (tmp_path / "function.txt").write_text(text)
+    with pytest.raises(ValueError, match="250"):
+        post.function(tmp_path)
+
+
+def conformance_file(path, bend):
+    lines = []
+    for name, ratio in (("quarter", 0.25), ("unity", 1.0), ("double", 2.0)):
+        lines.append(f"{name} {OFFSET + SLOPE * np.log(ratio):.9f}")
+    for ratio in (0.16, 0.4, 1.0, 2.0, 3.2):
+        lines.append(f"{ratio} {OFFSET + SLOPE * np.log(ratio * (bend if ratio == 0.16 else 1.0)):.9f}")
+    (path / "conformance.txt").write_text("\n".join(lines) + "\n")
+
+
+def test_conformance_known_error(tmp_path, capsys):
+    conformance_file(tmp_path, 1.01)
+    post.conformance(tmp_path)
+    assert figures(capsys)["error_pct"] == pytest.approx(1.0, rel=1e-3)
+
+
+def test_conformance_garbled_line_fails(tmp_path):
+    conformance_file(tmp_path, 1.0)
+    with open(tmp_path / "conformance.txt", "a") as handle:
+        handle.write("unity\n")
+    with pytest.raises(ValueError):
+        post.conformance(tmp_path)
+
+
+def loop_files(path, stem, kind, gain, pole_hz, second_pole_hz):
+    frequency = np.logspace(0, 7, 281)
+    s = 2j * np.pi * frequency
+    loop = gain / ((1 + s / (2 * np.pi * pole_hz)) * (1 + s / (2 * np.pi * second_pole_hz)))
+    # ideal break: the current return ratio is far larger than the voltage one
+    vx = -loop / (1 + loop)
+    i2 = 1 / (1 + 1e9 * loop)
+    sign = -1 if kind == "dm" else 1
+    write_table(path / f"{stem}_v.txt", ["frequency", "vxp", "vxp", "vxn", "vxn"],
+                [frequency, vx.real, vx.imag, sign * vx.real, sign * vx.imag])
+    write_table(path / f"{stem}_i.txt", ["frequency", "ivp", "ivp", "ivn", "ivn"],
+                [frequency, -i2.real, -i2.imag, -sign * i2.real, -sign * i2.imag])
+    return loop, frequency
+
+
+def test_stability_takes_the_worst_case_of_each_loop(tmp_path, capsys):
+    # a second pole at the gain-bandwidth gives about 52 degrees, ten
+    # times above it about 84 degrees
+    loop_files(tmp_path, "log_dm_low", "dm", 1e4, 10.0, 1e5)
+    loop_files(tmp_path, "log_dm_high", "dm", 1e4, 10.0, 1e6)
+    loop_files(tmp_path, "log_cm_a", "cm", 1e4, 10.0, 1e6)
+    loop_files(tmp_path, "gain_dm_a", "dm", 1e4, 10.0, 1e6)
+    loop_files(tmp_path, "gain_cm_a", "cm", 1e4, 10.0, 1e5)
+    loop_files(tmp_path, "gain_cm_b", "cm", 1e4, 10.0, 1e6)
+    post.stability(tmp_path)
+    found = figures(capsys)
+    assert found["pm_log_deg"] == pytest.approx(found["log_dm_low_deg"])
+    assert found["log_dm_low_deg"] < found["log_dm_high_deg"]
+    assert 45 < found["pm_log_deg"] < 55
+    assert found["pm_gain_cm_deg"] == pytest.approx(found["gain_cm_a_deg"])
+    assert found["pm_gain_deg"] > 80
+
+
+def test_stability_missing_loop_fails(tmp_path):
+    loop_files(tmp_path, "log_dm_a", "dm", 1e4, 10.0, 1e6)
+    with pytest.raises(ValueError, match="log cm"):
+        post.stability(tmp_path)
