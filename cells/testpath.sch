@@ -55,15 +55,15 @@ C {lab_pin.sym} 920 30 0 1 {name=l_mdsy_d lab=dump_y}
 C {lab_pin.sym} 920 0 0 1 {name=l_mdsy_b lab=vdd}
 T {dump select, same as MDSX} 880 50 0 0 0.15 0.15 {}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MDX l=1u w=100u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MDX l=1u w=300u ng=30 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 1 {name=l_mdx_s lab=dump_x}
 C {lab_pin.sym} 1180 0 0 0 {name=l_mdx_g lab=vcm}
 C {lab_pin.sym} 1220 30 0 1 {name=l_mdx_d lab=vss}
 C {lab_pin.sym} 1220 0 0 1 {name=l_mdx_b lab=dump_x}
-T {dump, weak inversion like the transdiode} 1180 50 0 0 0.15 0.15 {}
+T {dump, w/l of the transdiode} 1180 50 0 0 0.15 0.15 {}
 T {so pdx stays near the input level} 1180 70 0 0 0.15 0.15 {}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 0 0 0 {name=MDY l=1u w=100u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 0 0 0 {name=MDY l=1u w=300u ng=30 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 -30 0 1 {name=l_mdy_s lab=dump_y}
 C {lab_pin.sym} 1480 0 0 0 {name=l_mdy_g lab=vcm}
 C {lab_pin.sym} 1520 30 0 1 {name=l_mdy_d lab=vss}
@@ -485,3 +485,19 @@ C {capa.sym} 3000 2400 0 0 {name=Cwire_dump_y m=1 value=5f}
 C {lab_pin.sym} 3000 2370 0 1 {name=l_cw_dy_p lab=dump_y}
 C {lab_pin.sym} 3000 2430 0 1 {name=l_cw_dy_m lab=vss}
 T {wire estimates} 1780 2480 0 0 0.15 0.15 {}
+
+C {capa.sym} 1800 2600 0 0 {name=Cwire_pdx m=1 value=20f}
+C {lab_pin.sym} 1800 2570 0 1 {name=l_cw_px_p lab=pdx}
+C {lab_pin.sym} 1800 2630 0 1 {name=l_cw_px_m lab=vss}
+
+C {capa.sym} 2000 2600 0 0 {name=Cwire_pdy m=1 value=20f}
+C {lab_pin.sym} 2000 2570 0 1 {name=l_cw_py_p lab=pdy}
+C {lab_pin.sym} 2000 2630 0 1 {name=l_cw_py_m lab=vss}
+
+C {capa.sym} 2200 2600 0 0 {name=Cwire_inx m=1 value=20f}
+C {lab_pin.sym} 2200 2570 0 1 {name=l_cw_ix_p lab=inx}
+C {lab_pin.sym} 2200 2630 0 1 {name=l_cw_ix_m lab=vss}
+
+C {capa.sym} 2400 2600 0 0 {name=Cwire_iny m=1 value=20f}
+C {lab_pin.sym} 2400 2570 0 1 {name=l_cw_iy_p lab=iny}
+C {lab_pin.sym} 2400 2630 0 1 {name=l_cw_iy_m lab=vss}
