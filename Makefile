@@ -3,7 +3,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists rtl
+.PHONY: all netlists rtl test function
 all: netlists rtl
 
 netlists: $(NETLISTS)
@@ -20,3 +20,17 @@ build/xschem/%.spice: cells/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
 		-o $(@D) -N $(@F) $<
 	@grep -q '^\.subckt $*' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
+
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+# unit tests, then every sign-off configuration
+test: all
+	python3 -m pytest -q tests
+	@for config in $(CONFIGS); do \
+		echo "signoff run $$config"; \
+		signoff run $$config || exit 1; \
+	done
+
+# the whole front end at the typical corner, with its transfer
+function: all
+	signoff sim signoff/eldlogratio.toml function --corner tt

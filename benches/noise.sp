@@ -1,4 +1,4 @@
-eldlogratio noise at the log-stage output, Iy = Ix = 20 nA, an estimate from .noise
+eldlogratio noise at the gain-stage output, Iy = Ix = 20 nA, an estimate from .noise
 .include $ROOT/spice/logstage.spice
 .include $ROOT/spice/gainstage.spice
 .include $ROOT/spice/frontend.spice
@@ -30,11 +30,11 @@ set numdgt=9
 
 * slope per neper from the low-frequency transresistance
 ac lin 1 1 1
-let slope = abs(v(logp) - v(logn)) * 20e-9
+let slope = abs(v(outp) - v(outn)) * 20e-9
 echo slope $&slope > slope.txt
-echo slope_mv = $&slope
+echo slope_v = $&slope
 
-noise v(logp, logn) ipdy dec 20 5 2k
+noise v(outp, outn) ipdy dec 20 5 2k
 setplot noise1
 set wr_singlescale
 set wr_vecnames

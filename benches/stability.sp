@@ -1,0 +1,113 @@
+eldlogratio loop gains by tian injection, log stage and gain stage
+.param iph=100n
+
+vdd vdd 0 {vdd}
+iiref vdd iref 1u
+
+ipdx vdd pdx {iph}
+cpdx pdx 0 10p
+ipdy vdd pdy {iph}
+cpdy pdy 0 10p
+
+* test mode off through the switch drivers
+vcontrol control_low 0 0
+rcontrol control_low control 1k
+xtest_true test_true control vdd 0 sg13g2_buf_1
+xtest_comp test_b control vdd 0 sg13g2_inv_1
+xenable_true enable_true control vdd 0 sg13g2_buf_1
+xenable_comp enable_b control vdd 0 sg13g2_inv_1
+
+xbias iref ilog igain itest test_true test_b vcm vdd 0 bias
+xtestpath pdx pdy inx iny test_true test_b enable_true enable_b enable_true enable_b enable_true enable_b
++ itest vcm vdd 0 testpath
+
+* log stage, broken at the ota outputs
+xota inx iny logp logn cmfb ilog vdd 0 logota
+vinj_log_p logp_load logp dc 0 ac 0
+vinj_log_n logn_load logn dc 0 ac 0
+iinj_log_p 0 logp dc 0 ac 0
+iinj_log_n 0 logn dc 0 ac 0
+xcmfb logp_load logn_load vcm ilog cmfb vdd 0 logcmfb
+xdiodes inx iny logp_load logn_load 0 transdiodes
+
+* gain stage, broken between the amplifier and the divider with the adc load
+xamp logp_load logn_load fbp fbn mid outp outn vcm igain vdd 0 gainamp
+vinj_gain_p outp_load outp dc 0 ac 0
+vinj_gain_n outn_load outn dc 0 ac 0
+iinj_gain_p 0 outp dc 0 ac 0
+iinj_gain_n 0 outn dc 0 ac 0
+xdivider outp_load fbp mid fbn outn_load 0 gaindivider
+cadcp outp_load 0 2p
+cadcn outn_load 0 2p
+
+* wire loads as in the front end
+cwire_inx inx 0 60f
+cwire_iny iny 0 60f
+cwire_logp logp_load 0 30f
+cwire_logn logn_load 0 30f
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* case 1: Iy = Ix = iph for every loop. cases 2 and 3: the gain stage with
+* signal at Ix = 125 nA, where its outputs swing furthest from vcm
+foreach case 1 2 3
+  if $case = 1
+    set name = iph
+    set loops = ( 1 2 )
+  end
+  if $case = 2
+    set name = low
+    set loops = ( 2 )
+    alter ipdx dc = 125e-9
+    alter ipdy dc = 20e-9
+  end
+  if $case = 3
+    set name = high
+    set loops = ( 2 )
+    alter ipdx dc = 125e-9
+    alter ipdy dc = 400e-9
+  end
+  op
+  let output = v(outp) - v(outn)
+  echo output_{$name}_v = $&output
+  foreach number $loops
+    if $number = 1
+      set loop = log
+      set xp = logp
+      set xn = logn
+    else
+      set loop = gain
+      set xp = outp
+      set xn = outn
+    end
+    foreach phase 180 0
+      if $phase = 180
+        set kind = dm
+      else
+        set kind = cm
+      end
+      alter vinj_{$loop}_p acmag = 1
+      alter vinj_{$loop}_n acmag = 1
+      alter vinj_{$loop}_n acphase = $phase
+      ac dec 40 1 100meg
+      let vxp = v($xp)
+      let vxn = v($xn)
+      wrdata {$loop}_{$kind}_{$name}_v.txt vxp vxn
+      alter vinj_{$loop}_p acmag = 0
+      alter vinj_{$loop}_n acmag = 0
+      alter iinj_{$loop}_p acmag = 1
+      alter iinj_{$loop}_n acmag = 1
+      alter iinj_{$loop}_n acphase = $phase
+      ac dec 40 1 100meg
+      let ivp = i(vinj_{$loop}_p)
+      let ivn = i(vinj_{$loop}_n)
+      wrdata {$loop}_{$kind}_{$name}_i.txt ivp ivn
+      alter iinj_{$loop}_p acmag = 0
+      alter iinj_{$loop}_n acmag = 0
+    end
+  end
+end
+.endc
+.end
