@@ -60,8 +60,8 @@ let iy_na = v(iy_mon)
 set wr_singlescale
 set wr_vecnames
 wrdata function.txt out test quarter unity double ix_na iy_na
-meas tran ready_ms when v(ready)=0.5 rise=1 td=1m
-let ready_ms = ready_ms * 1e3
+meas tran ready_time when v(ready)=0.5 rise=1 td=1m
+let ready_ms = ready_time * 1e3
 echo ready_ms = $&ready_ms
 .endc
 .end
