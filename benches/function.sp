@@ -49,7 +49,7 @@ cadcn outn 0 2p
 
 .control
 save v(outp) v(outn) v(test) v(enable_quarter) v(enable_unity) v(enable_double) v(ready) v(ix_mon) v(iy_mon)
-tran 2u 9.2m 0 10u
+tran 2u 9.2m 0 10u uic
 let out = v(outp) - v(outn)
 let test = v(test)
 let quarter = v(enable_quarter)
