@@ -33,29 +33,29 @@ C {lab_pin.sym} 380 -600 0 0 {name=l10 lab=nbias}
 C {lab_pin.sym} 420 -570 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} 420 -600 0 1 {name=l12 lab=vss}
 T {250 nA diode, the unit of every tail and sink, long for low flicker} 440 -660 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -400 0 0 {name=MLC1 l=16u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 -430 0 1 {name=l17 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -400 0 0 {name=MLC1 l=16u w=16.1u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 -430 0 1 {name=l17 lab=load_sourcep}
 C {lab_pin.sym} 180 -400 0 0 {name=l18 lab=cmfb}
 C {lab_pin.sym} 220 -370 0 1 {name=l19 lab=stagep}
-C {lab_pin.sym} 220 -400 0 1 {name=l20 lab=vdd}
-T {whole 1 uA load, twice mcd. long because its flicker sets the noise, w/l 1 keeps cmfb high enough for mc1 at slow} 240 -460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -400 0 0 {name=MLC2 l=16u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 -430 0 1 {name=l21 lab=vdd}
+C {lab_pin.sym} 220 -400 0 1 {name=l20 lab=load_sourcep}
+T {whole 1 uA load, twice mcd, with rd1 against its flicker. 16.1u makes up for its lower drain voltage than mcd} 240 -460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -400 0 0 {name=MLC2 l=16u w=16.1u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 -430 0 1 {name=l21 lab=load_sourcen}
 C {lab_pin.sym} 380 -400 0 0 {name=l22 lab=cmfb}
 C {lab_pin.sym} 420 -370 0 1 {name=l23 lab=stagen}
-C {lab_pin.sym} 420 -400 0 1 {name=l24 lab=vdd}
+C {lab_pin.sym} 420 -400 0 1 {name=l24 lab=load_sourcen}
 T {as mlc1} 440 -460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 -400 0 0 {name=MCD l=16u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 -430 0 1 {name=l29 lab=vdd}
+C {lab_pin.sym} 820 -430 0 1 {name=l29 lab=cmfb_source}
 C {lab_pin.sym} 780 -400 0 0 {name=l30 lab=cmfb}
 C {lab_pin.sym} 820 -370 0 1 {name=l31 lab=cmfb}
-C {lab_pin.sym} 820 -400 0 1 {name=l32 lab=vdd}
+C {lab_pin.sym} 820 -400 0 1 {name=l32 lab=cmfb_source}
 T {cmfb diode, 500 nA at balance} 840 -460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -400 0 0 {name=MCD2 l=16u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1020 -430 0 1 {name=l133 lab=vdd}
+C {lab_pin.sym} 1020 -430 0 1 {name=l133 lab=dummy_source}
 C {lab_pin.sym} 980 -400 0 0 {name=l134 lab=cmfb_dummy}
 C {lab_pin.sym} 1020 -370 0 1 {name=l135 lab=cmfb_dummy}
-C {lab_pin.sym} 1020 -400 0 1 {name=l136 lab=vdd}
+C {lab_pin.sym} 1020 -400 0 1 {name=l136 lab=dummy_source}
 T {copy of mcd so that mc2 sees the drain voltage of mc1} 1040 -460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -200 0 0 {name=M1 l=6u w=48u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -230 0 1 {name=l33 lab=stagep}
@@ -93,11 +93,11 @@ C {lab_pin.sym} 980 -200 0 0 {name=l54 lab=vcm}
 C {lab_pin.sym} 1020 -170 0 1 {name=l55 lab=tail_vcm}
 C {lab_pin.sym} 1020 -200 0 1 {name=l56 lab=vss}
 T {as mc1} 1040 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 100 0 0 0 {name=RS1 w=0.5e-6 l=135e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 100 0 0 0 {name=RS1 w=1e-6 l=270e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 -30 0 1 {name=l57 lab=tail_logp}
 C {lab_pin.sym} 100 30 0 1 {name=l58 lab=tail_logn}
-T {400 k, gm*rs near 7} 120 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 500 0 0 0 {name=RS2 w=0.5e-6 l=135e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {400 k, gm*rs near 7, 1u wide to cut its flicker} 120 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 500 0 0 0 {name=RS2 w=1e-6 l=270e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 500 -30 0 1 {name=l59 lab=tail_fbp}
 C {lab_pin.sym} 500 30 0 1 {name=l60 lab=tail_fbn}
 T {equal to rs1 for equal pair gm} 520 40 0 0 0.2 0.2 {}
@@ -214,3 +214,19 @@ C {lab_pin.sym} 1600 430 0 1 {name=l130 lab=vss}
 C {capa.sym} 1700 400 0 0 {name=Cwire_nulln m=1 value=2f}
 C {lab_pin.sym} 1700 370 0 1 {name=l131 lab=nulln}
 C {lab_pin.sym} 1700 430 0 1 {name=l132 lab=vss}
+C {sg13g2_pr/rhigh.sym} 200 -800 0 0 {name=RD1 w=2e-6 l=81e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 200 -830 0 1 {name=l_rd1_a lab=vdd}
+C {lab_pin.sym} 200 -770 0 1 {name=l_rd1_b lab=load_sourcep}
+T {60 k degenerates mlc1 against its flicker. a larger drop starves mc1 at slow and the cm loop then rings at start-up, 2u wide because narrow rhigh adds flicker of its own} 220 -760 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 400 -800 0 0 {name=RD2 w=2e-6 l=81e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 400 -830 0 1 {name=l_rd2_a lab=vdd}
+C {lab_pin.sym} 400 -770 0 1 {name=l_rd2_b lab=load_sourcen}
+T {as rd1} 420 -760 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 800 -800 0 0 {name=RDC w=2e-6 l=162e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 800 -830 0 1 {name=l_rdc_a lab=vdd}
+C {lab_pin.sym} 800 -770 0 1 {name=l_rdc_b lab=cmfb_source}
+T {twice rd1 at half the current} 820 -760 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1000 -800 0 0 {name=RDC2 w=2e-6 l=162e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1000 -830 0 1 {name=l_rdc2_a lab=vdd}
+C {lab_pin.sym} 1000 -770 0 1 {name=l_rdc2_b lab=dummy_source}
+T {as rdc} 1020 -760 0 0 0.2 0.2 {}
