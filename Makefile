@@ -3,7 +3,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists rtl test function
+.PHONY: all netlists rtl test function plots
 all: netlists rtl
 
 netlists: $(NETLISTS)
@@ -34,3 +34,7 @@ test: all
 # the whole front end at the typical corner, with its transfer
 function: all
 	signoff sim signoff/eldlogratio.toml function --corner tt
+
+# datasheet curves from the last whole run
+plots:
+	python3 doc/plots.py build/signoff/eldlogratio/spec

@@ -107,6 +107,13 @@ module sequencer_tb;
 
   localparam int RUN = 4 * HOLD;
 
+  task automatic pulse(input int high, input int low);
+    test_en = 1'b1;
+    cycles(high);
+    test_en = 1'b0;
+    cycles(low);
+  endtask
+
   initial begin
     $timeformat(-6, 1, " us", 10);
 
@@ -121,10 +128,7 @@ module sequencer_tb;
     expect_runs(0, "after reset");
 
     // pulse of two cycles
-    test_en = 1'b1;
-    cycles(2);
-    test_en = 1'b0;
-    cycles(4);
+    pulse(2, 4);
     if (!test) fail("pulse did not start a run");
     cycles(RUN);
     expect_idle("after pulsed run");
@@ -139,14 +143,8 @@ module sequencer_tb;
     cycles(4);
 
     // changes during a run are ignored
-    test_en = 1'b1;
-    cycles(3);
-    test_en = 1'b0;
-    cycles(HOLD);
-    test_en = 1'b1;
-    cycles(3);
-    test_en = 1'b0;
-    cycles(HOLD);
+    pulse(3, HOLD);
+    pulse(3, HOLD);
     test_en = 1'b1;
     cycles(2 * RUN);
     expect_runs(1, "toggled during a run");
@@ -154,10 +152,7 @@ module sequencer_tb;
     cycles(4);
 
     // reset in the middle of a run
-    test_en = 1'b1;
-    cycles(3);
-    test_en = 1'b0;
-    cycles(HOLD + 5);
+    pulse(3, HOLD + 5);
     #(PERIOD * 0.3);
     rst_n = 1'b0;
     #1;
@@ -177,10 +172,7 @@ module sequencer_tb;
     expect_runs(0, "held through reset");
     test_en = 1'b0;
     cycles(4);
-    test_en = 1'b1;
-    cycles(2);
-    test_en = 1'b0;
-    cycles(RUN + 8);
+    pulse(2, RUN + 8);
     expect_runs(1, "first edge after reset");
     expect_idle("at the end");
 

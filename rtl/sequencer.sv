@@ -1,6 +1,8 @@
 `timescale 1ns / 1ps
 
 module sequencer #(
+    // 0.98 ms at 32.768 kHz, the highest operating clock, for the log loop
+    // to settle at 31.25 nA and the inputs to recover after test mode
     parameter int HOLD_CYCLES = 32
 ) (
     input  logic clk,
