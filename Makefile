@@ -3,7 +3,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists rtl test function plots
+.PHONY: all netlists rtl test function plots conformance-mismatch crossings
 all: netlists rtl
 
 netlists: $(NETLISTS)
@@ -38,3 +38,12 @@ function: all
 # datasheet curves from the last whole run
 plots:
 	python3 doc/plots.py build/signoff/eldlogratio/spec
+
+# runs kept outside CI, whose results are recorded in doc/datasheet.md
+conformance-mismatch: all
+	signoff sim signoff/eldlogratio.toml conformance --corner tt --samples 30
+
+crossings: all
+	signoff sim signoff/eldlogratio.toml function --corner fast --at vdd=1.08
+	signoff sim signoff/eldlogratio.toml function --corner slow --at temp=70
+	signoff sim signoff/eldlogratio.toml function --corner slow --at vdd=1.32
