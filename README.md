@@ -3,11 +3,12 @@
 eldlogratio is a dual-input log-ratio photocurrent front end in IHP SG13G2
 (sg13_lv devices, 1.08 V to 1.32 V, 0 C to 70 C). Two photodiode currents
 enter through matched weak-inversion PMOS transdiodes in the feedback of a
-fully differential folded-cascode OTA, so the log stage gives
-V(logp) − V(logn) = n·V_T·ln(Iy/Ix), about 32 mV per neper at 27 C. A
-two-stage Miller amplifier adds a gain of eight for the ADC. A test path
-forces the ratios 1/4, 1 and 2 from the reference current under a
-SystemVerilog sequencer, so that a tester can fit offset and slope.
+fully differential folded-cascode OTA, so the log stage gives V(logp) −
+V(logn) = n·V_T·ln(Iy/Ix). A two-stage Miller amplifier adds a gain of eight
+for the ADC, which gives 249 mV per neper at the output at typical (bench
+function, schematic). A test path forces the ratios 1/4, 1 and 2 from the
+reference current under a SystemVerilog sequencer, so that a tester can fit
+offset and slope.
 
 ```
  VDD        VDD
@@ -42,7 +43,28 @@ run of `signoff run signoff/eldlogratio.toml`, at the typical (tt, 1.2 V,
 70 C, best-case passives) corners. Mismatch rows use 30 fixed-seed samples at
 typical. The worst corner is given.
 
-RESULTS_TABLE
+| Row | Limit | Worst | Where | Bench |
+|---|---|---|---|---|
+| function_tt: ratio error after the tester fit, whole circuit with sequencer | at most 1 % | 0.20 % | tt | function |
+| function: the same at every corner | at most 1 % | 0.58 % | fast | function |
+| conformance: ratio error after the tester fit, Iy 20 nA to 400 nA, Ix 125 nA | at most 1 % | 0.60 % | fast | conformance |
+| offset at the log-stage output, Iy = Ix = 125 nA, sigma | at most 3 mV | 0.96 mV | tt, 30 samples | offset |
+| phase margin, log loop, 20 nA to 400 nA | at least 50 deg | 71.2 deg | fast, 20 nA | stability |
+| phase margin, log-stage CMFB loop | at least 50 deg | 87.8 deg | tt, 20 nA | stability |
+| phase margin, gain-stage loop, with and without signal | at least 50 deg | 61.8 deg | fast | stability |
+| phase margin, gain-stage CMFB loop, with and without signal | at least 50 deg | 64.0 deg | fast | stability |
+| -3 dB bandwidth at Iy = Ix = 20 nA | at least 2 kHz | 3.88 kHz | slow | response |
+| rms ratio noise from .noise, 10 Hz to 1 kHz, 20 nA (an estimate) | at most 0.08 % | 0.075 % | slow | noise |
+| test ratio 1/4, sigma of its error | at most 1 % | 0.21 % | tt, 30 samples | ratios |
+| test ratio 1, sigma of its error | at most 1 % | 0.16 % | tt, 30 samples | ratios |
+| test ratio 2, sigma of its error | at most 1 % | 0.14 % | tt, 30 samples | ratios |
+| power at 1.2 V, test mode off | at most 50 uW | 13.4 uW | tt | power |
+| leakage of the test path into an input, 70 C | at most 0.2 nA | 0.030 nA | fast | leakage |
+| sequencer testbench, failed checks | 0 | 0 | Icarus | sequencer |
+| sequencer outputs unknown after reset | 0 | 0 | Icarus | sequencer |
+| model agreement, tracking (stretch) | 0.5 mV, 3 % | not built | | |
+| sequencer route and slack at slow and fast | 0 violations, 0 ns | not built | | |
+| conformance from 2 nA to 2 uA (stretch) | 1 % | not built | | |
 
 The figures of the whole circuit (row function) come from bench `function`:
 the front end with its sequencer in Icarus through d_cosim, started from a

@@ -71,7 +71,50 @@ settled outputs at the end of each hold.
 
 ## Characteristics
 
-CHARACTERISTICS_TABLE
+All figures in this table come from one run of `signoff run
+signoff/eldlogratio.toml` on the schematic. Corners: typical (tt, 1.2 V,
+27 C), slow (ss, 1.08 V, 0 C, worst-case passives) and fast (ff, 1.32 V,
+70 C, best-case passives). Ix is 125 nA unless stated.
+
+| Quantity | tt | slow | fast | Bench |
+|---|---|---|---|---|
+| slope at outp − outn, from the tester fit (mV per neper) | 249.3 | 225.0 | 287.2 | function |
+| offset at outp − outn, from the tester fit, no mismatch (mV) | −0.13 | −0.01 | −0.47 | function |
+| ratio error after the fit, worst of Iy 20 nA to 400 nA (%) | 0.20 | 0.14 | 0.58 | function |
+| the same from the DC transfer (%) | 0.21 | 0.15 | 0.60 | conformance |
+| output settled within 0.1 % of ratio after test mode, Iy = 20 nA (us) | 488 | 511 | 398 | function |
+| −3 dB bandwidth, Iy = Ix = 20 nA (kHz) | 3.98 | 3.88 | 3.92 | response |
+| rms ratio noise, 10 Hz to 1 kHz, Iy = Ix = 20 nA, from .noise (%) | 0.070 | 0.075 | 0.066 | noise |
+| phase margin, log loop, 20 / 100 / 400 nA (deg) | 72.9 / 86.2 / 89.0 | 74.5 / 86.6 / 89.1 | 71.2 / 86.0 / 89.2 | stability |
+| phase margin, log-stage CMFB, 20 nA (deg) | 87.8 | 88.0 | 88.1 | stability |
+| phase margin, gain loop, no signal / Iy 20 nA / Iy 400 nA (deg) | 66.0 / 66.2 / 66.1 | 69.7 / 69.8 / 69.7 | 61.8 / 62.4 / 62.1 | stability |
+| phase margin, gain-stage CMFB, no signal / Iy 20 nA / Iy 400 nA (deg) | 70.7 / 70.7 / 70.7 | 75.2 / 75.2 / 75.2 | 64.0 / 64.0 / 64.0 | stability |
+| output at Iy 20 nA / 400 nA, in the stability bench (V) | −0.457 / 0.290 | −0.413 / 0.262 | −0.528 / 0.332 | stability |
+| leakage of the test path into an input at 70 C (nA) | 0.021 | 0.017 | 0.030 | leakage |
+| supply power, test mode off (uW) | 13.4 | | | power |
+
+The mismatch rows run 30 fixed-seed samples at typical.
+
+| Quantity | sigma | Bench |
+|---|---|---|
+| offset at the log-stage output, Iy = Ix = 125 nA (mV) | 0.96 | offset |
+| error of the test ratio 1/4 (%) | 0.21 | ratios |
+| error of the test ratio 1 (%) | 0.16 | ratios |
+| error of the test ratio 2 (%) | 0.14 | ratios |
+
+The noise figure is an estimate from .noise at the gain-stage output,
+divided by the slope there, so it holds the gain stage's noise too. The
+photocurrent's own shot noise is left out of it.
+
+## Parasitics in the schematics
+
+The schematics carry estimated wire loads on their inner nets as capacitors
+named Cwire (transdiodes has no inner net), and
+frontend adds the loads of the nets between the blocks. The MOS junction
+areas come from the kit's model, which computes them from w and ng. Junction
+capacitance was seen in the operating point of the transdiodes, the ratio
+units and the first cut of the gain stage. It was not checked again on the
+gain-stage devices that were resized last.
 
 ## Curves
 
@@ -84,7 +127,22 @@ benches function and conformance.
 
 ## Runs outside CI
 
-RUNS_OUTSIDE
+These runs are make targets outside CI, on the schematic.
+
+`make conformance-mismatch` runs the conformance bench with 30 fixed-seed
+mismatch samples at typical. It shows how the tester fit carries test-ratio
+and gain-stage mismatch to the ends of the range. The worst sample has a
+ratio error of 0.72 % after the fit, the best 0.13 %, with a sigma of 0.16 %
+over the samples. Every sample is within 1 %.
+
+`make crossings` runs the function bench at three crossings of the ranges.
+The crossing of passives against transistors is not run.
+
+| Crossing | ratio error after the fit (%) | settling after test mode (us) |
+|---|---|---|
+| fast devices, 70 C, 1.08 V | 0.42 | 419 |
+| slow devices, 70 C, 1.08 V | 0.46 | 559 |
+| slow devices, 0 C, 1.32 V | 0.08 | 503 |
 
 ## Not covered yet
 
