@@ -20,7 +20,7 @@ sets the output common mode to vcm, so
     V(logp) − V(logn) = n·V_T·ln(Iy/Ix)
 
 and the transdiodes' specific current cancels. The gain stage multiplies
-this by about 7.9 (a divider ratio of eight, less its finite loop gain) and
+this by the divider ratio of eight, less a little for its finite loop gain, and
 drives the ADC at vcm = 0.45·VDD. The tester's fit removes the offset and
 the slope, so neither n nor the gain needs to be exact.
 
@@ -109,12 +109,12 @@ photocurrent's own shot noise is left out of it.
 ## Parasitics in the schematics
 
 The schematics carry estimated wire loads on their inner nets as capacitors
-named Cwire (transdiodes has no inner net), and
-frontend adds the loads of the nets between the blocks. The MOS junction
-areas come from the kit's model, which computes them from w and ng. Junction
-capacitance was seen in the operating point of the transdiodes, the ratio
-units and the first cut of the gain stage. It was not checked again on the
-gain-stage devices that were resized last.
+named Cwire (transdiodes has no inner net), and frontend adds the loads of
+the nets between the blocks. The MOS junction areas come from the kit's
+model, which computes them from w and ng. Junction capacitance was seen in
+the operating point of the transdiodes, the ratio units and the first cut of
+the gain stage. It was not checked again on the gain-stage devices that were
+resized last.
 
 ## Curves
 
