@@ -61,6 +61,7 @@ def function(folder):
         if first_window is None:
             first_window = (start, end)
         value = transient.reading(time, output, start, end)
+        emit(f"out_{current:g}n_v", value)
         ratio = current / float(reference[inside[-1]])
         error = float(tester.ratio_errors_pct(fitted, [value], [ratio])[0])
         emit(f"error_{current:g}n_pct", error)

@@ -102,6 +102,11 @@ The mismatch rows run 30 fixed-seed samples at typical.
 | error of the test ratio 1 (%) | 0.16 | ratios |
 | error of the test ratio 2 (%) | 0.14 | ratios |
 
+The ratio error at fast is largest at Iy = 20 nA. A development run of the
+log stage alone at fast and 70 C found about 0.3 nA of the 20 nA input not
+passing through the transdiode's channel, most likely its drain junction to
+the well, and that loss is the probable cause.
+
 The noise figure is an estimate from .noise at the gain-stage output,
 divided by the slope there, so it holds the gain stage's noise too. The
 photocurrent's own shot noise is left out of it.
