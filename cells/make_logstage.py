@@ -158,9 +158,9 @@ def transdiodes():
                 ("iopin", "vss")])
 
     # matched halves
-    half = dict(w="150u", l="1u", ng=15)
+    half = dict(w="50u", l="1u", ng=4)
     sheet.mos(0, -300, "MX1", "p", **half, d="vss", g="logp", s="inx", b="inx",
-              text="half of mx, w/l 300 in all keeps weak inversion up to 400 nA")
+              text="half of mx, w/l 100 keeps the curvature at 400 nA in budget, w of 100 um holds the drain-edge leak near 0.1 nA")
     sheet.mos(200, -300, "MX2", "p", **half, d="vss", g="logp", s="inx", b="inx", text="as mx1")
     sheet.mos(400, -300, "MY1", "p", **half, d="vss", g="logn", s="iny", b="iny", text="as mx1")
     sheet.mos(600, -300, "MY2", "p", **half, d="vss", g="logn", s="iny", b="iny", text="as mx1")

@@ -55,7 +55,7 @@ C {lab_pin.sym} 920 30 0 1 {name=l_mdsy_d lab=dump_y}
 C {lab_pin.sym} 920 0 0 1 {name=l_mdsy_b lab=vdd}
 T {dump select, same as MDSX} 880 50 0 0 0.15 0.15 {}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MDX l=1u w=300u ng=30 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MDX l=1u w=100u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 1 {name=l_mdx_s lab=dump_x}
 C {lab_pin.sym} 1180 0 0 0 {name=l_mdx_g lab=vcm}
 C {lab_pin.sym} 1220 30 0 1 {name=l_mdx_d lab=vss}
@@ -63,7 +63,7 @@ C {lab_pin.sym} 1220 0 0 1 {name=l_mdx_b lab=dump_x}
 T {dump, w/l of the transdiode} 1180 50 0 0 0.15 0.15 {}
 T {so pdx stays near the input level} 1180 70 0 0 0.15 0.15 {}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 0 0 0 {name=MDY l=1u w=300u ng=30 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 0 0 0 {name=MDY l=1u w=100u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 -30 0 1 {name=l_mdy_s lab=dump_y}
 C {lab_pin.sym} 1480 0 0 0 {name=l_mdy_g lab=vcm}
 C {lab_pin.sym} 1520 30 0 1 {name=l_mdy_d lab=vss}
