@@ -42,6 +42,8 @@ plots:
 # runs kept outside CI, whose results are recorded in doc/datasheet.md
 conformance-mismatch: all
 	signoff sim signoff/eldlogratio.toml conformance --corner tt --samples 30
+	signoff sim signoff/eldlogratio.toml conformance --corner slow --samples 30
+	signoff sim signoff/eldlogratio.toml conformance --corner fast --samples 30
 
 crossings: all
 	signoff sim signoff/eldlogratio.toml function --corner fast --at vdd=1.08
