@@ -1,12 +1,15 @@
-test path ratios at the log-stage input level
+eldlogratio test path ratios, loaded by the log stage
+.include $ROOT/spice/logstage.spice
+.include $ROOT/spice/gainstage.spice
 
 vdd vdd 0 {vdd}
-
-* bias and its loads
 iiref vdd iref 1u
-xbias iref ilog igain itest test test_b vcm vdd 0 bias
-vilog vdd ilog 0.5
-vigain vdd igain 0.5
+
+* bias, with ammeters on its outputs
+xbias iref ilog_out igain_out itest test test_b vcm vdd 0 bias
+vilog ilog ilog_out 0
+vigain igain igain_out 0
+vitest ratio_ref itest 0
 
 * controls through kit standard cells
 vtest test_in 0 {vdd}
@@ -28,32 +31,34 @@ cpdx pdx 0 10p
 ipdy vdd pdy 125n
 cpdy pdy 0 10p
 
-* inputs held at the level of a transdiode replica at 125 nA with its gate on vcm
-ilevel vdd level 125n
-xlevel 0 vcm level level sg13_lv_pmos w=300u l=1u ng=30
-einx drive 0 level 0 1
-vinx inx drive 0
-viny iny drive 0
+xtestpath pdx pdy array_x array_y test test_b enable_quarter enable_quarter_b enable_unity enable_unity_b
++ enable_double enable_double_b ratio_ref vcm vdd 0 testpath
 
-xtestpath pdx pdy inx iny test test_b enable_quarter enable_quarter_b enable_unity enable_unity_b
-+ enable_double enable_double_b itest vcm vdd 0 testpath
+* test currents read between the array and the log stage
+vinx array_x inx 0
+viny array_y iny 0
+
+xlog inx iny logp logn vcm ilog vdd 0 logstage
+xgain logp logn outp outn vcm igain vdd 0 gainstage
+cadcp outp 0 2p
+cadcn outn 0 2p
 
 .control
 op
 let supply = v(vdd)
-let level = v(level)
-let level_shift = 0.45*supply + 0.29 - level
 set supply = $&supply
-set level_shift = $&level_shift
-echo level_v = $&level
+let level_v = v(inx)
 let quarter_error_pct = 100*((i(viny)/i(vinx))/0.25 - 1)
 let ix_na = 1e9*i(vinx)
+let iref_na = 1e9*i(vitest)
 let dump_offset_mv = 1000*(v(pdx) - v(inx))
 let vcm_ratio = v(vcm)/v(vdd)
 let ilog_na = 1e9*i(vilog)
 let igain_na = 1e9*i(vigain)
+echo level_v = $&level_v
 echo quarter_error_pct = $&quarter_error_pct
 echo ix_na = $&ix_na
+echo iref_na = $&iref_na
 echo dump_offset_mv = $&dump_offset_mv
 echo vcm_ratio = $&vcm_ratio
 echo ilog_na = $&ilog_na
@@ -65,21 +70,20 @@ op
 let unity_error_pct = 100*(i(viny)/i(vinx) - 1)
 echo unity_error_pct = $&unity_error_pct
 
+* the double state sets the highest input level of test mode, so the
+* array's headroom is read there. gate tunnelling of the units draws a few
+* nanoamperes through the gate lines, so the droop compares channel currents
+* of an ix unit and a reference unit rather than the terminal currents
 alter vunity dc = 0
 alter vdouble dc = $supply
 op
 let double_error_pct = 100*((i(viny)/i(vinx))/2 - 1)
-let ix_level = i(vinx)
-set ix_level = $&ix_level
+let level_top_v = v(inx)
+let headroom_v = v(vdd) - v(inx)
+let ix_droop_pct = 100*(1 - @n.xtestpath.xmax1.nsg13_lv_pmos[ids]/@n.xtestpath.xmr1.nsg13_lv_pmos[ids])
 echo double_error_pct = $&double_error_pct
-
-* top of the input range, where the array has the least headroom
-alter vinx dc = $level_shift
-alter viny dc = $level_shift
-op
-let double_error_top_pct = 100*((i(viny)/i(vinx))/2 - 1)
-let ix_droop_pct = 100*(1 - i(vinx)/$ix_level)
-echo double_error_top_pct = $&double_error_top_pct
+echo level_top_v = $&level_top_v
+echo headroom_v = $&headroom_v
 echo ix_droop_pct = $&ix_droop_pct
 .endc
 .end
