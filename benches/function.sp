@@ -51,6 +51,8 @@ cadcn outn 0 2p
 save v(outp) v(outn) v(test) v(enable_quarter) v(enable_unity) v(enable_double) v(ready) v(ix_mon) v(iy_mon)
 tran 2u 9.2m 0 10u uic
 let out = v(outp) - v(outn)
+let out_p = v(outp)
+let out_n = v(outn)
 let test = v(test)
 let quarter = v(enable_quarter)
 let unity = v(enable_unity)
@@ -59,7 +61,7 @@ let ix_na = v(ix_mon)
 let iy_na = v(iy_mon)
 set wr_singlescale
 set wr_vecnames
-wrdata function.txt out test quarter unity double ix_na iy_na
+wrdata function.txt out out_p out_n test quarter unity double ix_na iy_na
 meas tran ready_time when v(ready)=0.5 rise=1 td=1m
 let ready_ms = ready_time * 1e3
 echo ready_ms = $&ready_ms

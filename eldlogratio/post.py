@@ -33,6 +33,16 @@ def only_interval(time, logic, name):
     return intervals[0]
 
 
+def output_range(time, sides, start):
+    """Lowest and highest level of any side from start to the end of the record."""
+    after = np.asarray(time) >= start
+    if np.count_nonzero(after) < 2:
+        raise ValueError("fewer than two samples after test mode")
+    low = min(float(np.min(np.asarray(side)[after])) for side in sides)
+    high = max(float(np.max(np.asarray(side)[after])) for side in sides)
+    return low, high
+
+
 def function(folder):
     table = read_table(folder / "function.txt")
     time = column(table, "time")
@@ -48,6 +58,10 @@ def function(folder):
     emit("slope_mv", 1e3 * fitted.slope)
 
     test_end = only_interval(time, test, "test")[1]
+    low, high = output_range(time, (column(table, "out_p"), column(table, "out_n")), test_end)
+    emit("out_low_v", low)
+    emit("out_high_v", high)
+
     signal = column(table, "iy_na")
     reference = column(table, "ix_na")
     after = time > test_end

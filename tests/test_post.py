@@ -5,6 +5,7 @@ from eldlogratio import post
 
 OFFSET = 0.012
 SLOPE = 0.28
+VCM = 0.54
 
 
 def write_table(path, names, columns):
@@ -14,7 +15,7 @@ def write_table(path, names, columns):
     path.write_text("\n".join(lines) + "\n")
 
 
-def function_record(path, bump_400n=1.0, settle_tau=50e-6):
+def function_record(path, bump_400n=1.0, settle_tau=50e-6, swap_sides=False, sides=("out_p", "out_n")):
     time = np.linspace(0.0, 9e-3, 9001)
     test_windows = {"quarter": (0.5e-3, 1.5e-3, 0.25), "unity": (1.5e-3, 2.5e-3, 1.0), "double": (2.5e-3, 3.5e-3, 2.0)}
     steps = [(3.5e-3, 5e-3, 20.0), (5e-3, 6e-3, 50.0), (6e-3, 7e-3, 125.0), (7e-3, 8e-3, 250.0), (8e-3, 9.1e-3, 400.0)]
@@ -36,6 +37,16 @@ def function_record(path, bump_400n=1.0, settle_tau=50e-6):
     after = time >= 3.5e-3
     out[after] += 0.05 * np.exp(-(time[after] - 3.5e-3) / settle_tau)
     columns["out"] = out
+    out_p = VCM + out / 2
+    out_n = VCM - out / 2
+    # start-up and a test-mode glitch, both before the window that counts
+    out_n[time < 0.2e-3] = 0.0
+    out_p[(time >= 1.0e-3) & (time < 1.01e-3)] = 1.2
+    if swap_sides:
+        out_p, out_n = out_n, out_p
+    columns.update(zip(sides, (out_p, out_n)))
+    order = ["out", *sides, "test", "quarter", "unity", "double", "ix_na", "iy_na"]
+    columns = {name: columns[name] for name in order}
     names = ["time"] + list(columns)
     write_table(path / "function.txt", names, [time] + list(columns.values()))
 
@@ -73,6 +84,44 @@ def test_function_low_end_error_is_worst_in_either_order(tmp_path, capsys):
     post.function(tmp_path)
     found = figures(capsys)
     assert found["error_pct"] == pytest.approx(1.5, rel=1e-3)
+
+
+def test_function_output_range(tmp_path, capsys):
+    function_record(tmp_path)
+    post.function(tmp_path)
+    found = figures(capsys)
+    # both ends come from the 20 nA step, outp low and outn high
+    swing = (OFFSET + SLOPE * np.log(20.0 / 125.0)) / 2
+    assert found["out_low_v"] == pytest.approx(VCM + swing, abs=1e-6)
+    assert found["out_high_v"] == pytest.approx(VCM - swing, abs=1e-6)
+
+
+def test_function_output_range_takes_either_side(tmp_path, capsys):
+    function_record(tmp_path)
+    post.function(tmp_path)
+    straight = figures(capsys)
+    function_record(tmp_path, swap_sides=True)
+    post.function(tmp_path)
+    swapped = figures(capsys)
+    assert swapped["out_low_v"] == pytest.approx(straight["out_low_v"], abs=1e-9)
+    assert swapped["out_high_v"] == pytest.approx(straight["out_high_v"], abs=1e-9)
+
+
+def test_function_missing_side_fails(tmp_path):
+    function_record(tmp_path, sides=("out_p", "out_m"))
+    with pytest.raises(KeyError, match="out_n"):
+        post.function(tmp_path)
+
+
+def test_function_garbled_side_fails(tmp_path):
+    function_record(tmp_path)
+    lines = (tmp_path / "function.txt").read_text().splitlines()
+    fields = lines[5000].split()
+    fields[3] = "nan"
+    lines[5000] = " ".join(fields)
+    (tmp_path / "function.txt").write_text("\n".join(lines) + "\n")
+    with pytest.raises(ValueError, match="finite"):
+        post.function(tmp_path)
 
 
 def test_function_missing_record_fails(tmp_path):
