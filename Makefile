@@ -47,3 +47,5 @@ crossings: all
 	signoff sim signoff/eldlogratio.toml function --corner fast --at vdd=1.08
 	signoff sim signoff/eldlogratio.toml function --corner slow --at temp=70
 	signoff sim signoff/eldlogratio.toml function --corner slow --at vdd=1.32
+	signoff sim crossings/eldlogratio.toml function --corner fast_wcs
+	signoff sim crossings/eldlogratio.toml function --corner slow_bcs

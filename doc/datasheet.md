@@ -140,17 +140,26 @@ and gain-stage mismatch to the ends of the range. The worst sample has a
 ratio error of 0.72 % after the fit, the best 0.13 %, with a sigma of 0.16 %
 over the samples. Every sample is within 1 %.
 
-`make crossings` runs the function bench at three crossings of the ranges.
-The crossing of passives against transistors is not run.
+`make crossings` runs the function bench on the schematic at five
+crossings of the ranges. The first three keep the passives of their corner
+(best-case with fast devices, worst-case with slow ones). The last two set
+the devices of one corner against the passives of the other, from corners
+that `crossings/eldlogratio.toml` adds to the project's configuration,
+outside CI. The figures below come from one run of `make crossings` on the
+schematic, and every crossing meets the 1 % limit of row function. The
+output range is the lowest and the highest level of outp and outn from the
+end of the test sequence to the end of the run.
 
-| Crossing | ratio error after the fit (%) | settling after test mode (us) |
-|---|---|---|
-| fast devices, 70 C, 1.08 V | 0.42 | 419 |
-| slow devices, 70 C, 1.08 V | 0.46 | 559 |
-| slow devices, 0 C, 1.32 V | 0.08 | 503 |
+| Crossing | ratio error after the fit (%) | settling after test mode (us) | output range (V) |
+|---|---|---|---|
+| fast devices, 70 C, 1.08 V | 0.42 | 419 | 0.220 to 0.747 |
+| slow devices, 70 C, 1.08 V | 0.46 | 559 | 0.213 to 0.742 |
+| slow devices, 0 C, 1.32 V | 0.08 | 503 | 0.383 to 0.797 |
+| fast devices, worst-case passives, 70 C, 1.32 V | 0.49 | 369 | 0.331 to 0.864 |
+| slow devices, best-case passives, 70 C, 1.08 V | 0.46 | 487 | 0.212 to 0.737 |
 
 ## Not covered yet
 
 The layout, the model of errors and noise, the sequencer's OpenROAD flow,
-the wide-range bench, the planted faults and the crossing runs are not
-built or run. `signoff/pending` lists each with its reason.
+the wide-range bench and the planted faults are not built. `signoff/pending`
+lists each with its reason.
