@@ -161,5 +161,5 @@ end of the test sequence to the end of the run.
 ## Not covered yet
 
 The layout, the model of errors and noise, the sequencer's OpenROAD flow,
-the wide-range bench and the planted faults are not built. `signoff/pending`
-lists each with its reason.
+the wide-range bench and the planted faults of the layout and of the model
+are not built. `signoff/pending` lists each with its reason.
