@@ -3,7 +3,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists rtl test function plots conformance-mismatch crossings
+.PHONY: all netlists rtl test function plots conformance-mismatch crossings layout-rules
 all: netlists rtl
 
 netlists: $(NETLISTS)
@@ -26,10 +26,15 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # unit tests, then every sign-off configuration
 test: all
 	python3 -m pytest -q tests
+	$(MAKE) --no-print-directory layout-rules
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \
 	done
+
+# own measure of LU.b and of the space beside wide metal; the gds comes from `make gds`
+layout-rules: build/gds/logstage.gds
+	python3 layout/rules.py $< logstage
 
 # the whole front end at the typical corner, with its transfer
 function: all
