@@ -3,7 +3,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists rtl test function plots conformance-mismatch crossings layout-rules
+.PHONY: all netlists rtl test function plots conformance-mismatch crossings layout-rules gain-startup
 all: netlists rtl
 
 netlists: $(NETLISTS)
@@ -23,7 +23,7 @@ build/xschem/%.spice: cells/%.sch
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-# unit tests, then every sign-off configuration
+# unit tests, the own layout rules, then every sign-off configuration
 test: all
 	python3 -m pytest -q tests
 	$(MAKE) --no-print-directory layout-rules
@@ -52,3 +52,15 @@ crossings: all
 	signoff sim signoff/eldlogratio.toml function --corner fast --at vdd=1.08
 	signoff sim signoff/eldlogratio.toml function --corner slow --at temp=70
 	signoff sim signoff/eldlogratio.toml function --corner slow --at vdd=1.32
+
+# gain stage alone from a supply ramp at typical; GAIN_CELLS may name other netlists of gainamp and gaindivider
+GAIN_CELLS ?= build/xschem/gainamp.spice build/xschem/gaindivider.spice
+GAINSTART_DIR ?= build/gainstart/run
+gain-startup: netlists
+	@mkdir -p $(GAINSTART_DIR)
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(GAINSTART_DIR)/
+	echo 'set num_threads=1' >> $(GAINSTART_DIR)/.spiceinit
+	cat build/xschem/bias.spice $(GAIN_CELLS) > $(GAINSTART_DIR)/cells.spice
+	cd $(GAINSTART_DIR) && PDK_ROOT=$(PDK_ROOT) PDK=ihp-sg13g2 ngspice -b $(CURDIR)/benches/gainstart.sp > run.log
+	grep -E '^[a-z0-9_]+ = ' $(GAINSTART_DIR)/run.log
+	python3 benches/gainstart.py $(GAINSTART_DIR)

@@ -54,15 +54,97 @@ together and does not enter the ratio.
 Gain-stage relaxation oscillation in the function bench
 -------------------------------------------------------
 
-In the first function run the gain-stage output collapsed towards zero and
-recovered every 35 us, through the whole 9 ms, while every loop showed more
-than 60 degrees of margin in the stability bench. The oscillation began at
-power-up, while the log-stage outputs were still far below vcm, and then
-persisted as a limit cycle. Which element of the first cut caused it was
-not isolated. After the gain stage was resized (output devices matched so
-that the stage nodes sit at the CMFB level, longer and wider first-stage
-devices, 2 pF from each output to the divider midpoint), the output settles
-once its inputs reach their range.
+The first function run was recorded with a gain-stage output that collapsed
+towards zero and recovered every 35 us for the whole 9 ms. That record could
+not be reproduced. The first cut of gainamp and gaindivider, taken from the
+history and run again in the function bench of its time at the typical, slow
+and fast corners, settled with no oscillation.
+
+Bench ``gainstart`` (``make gain-startup``) starts the gain stage and its
+bias block alone from a supply ramp. Their inputs are held at 0.15 V, as the
+log OTA leaves them while it slews its loads, and are released to vcm ± 10 mV
+at 1 ms. The bench then measures the common-mode loop by Tian's injection at
+both input states. Variants run on copies of the netlist, so the product
+circuit is unchanged. Every figure in this section comes from that bench at
+typical on the schematic unless a corner is named.
+
+The limit cycle that can be shown belongs to the resized gain stage, and it
+lasts only while the log-pair inputs are low. With the log pair cut off, the
+stage nodes receive only the feedback pair's current, so the CMFB must cut
+the load current. MC1 must then run below the current of its tail MT5, and
+RC (9.3 MOhm) between the split tails passes only tens of nanoamperes of the
+difference, so MT5 leaves saturation. MC1 then works without the
+degeneration that keeps the common-mode loop's crossover below the cmfb node
+pole. The crossover moves from 28 kHz to beyond the frequency where the loop
+phase reaches -180 degrees, where the loop gain is 1.56, and the common-mode
+loop swings between the rails with a period of 8.5 us. With RC shorted the
+stage oscillates with its inputs in range as well, which shows that the
+degeneration alone holds that loop stable. The first cut keeps 92 degrees in
+the held state.
+
+MB1 and MB2 are the fix. They carry the log-pair tail current into the stage
+nodes while the inputs are low, so MC1 runs at 0.91 uA instead of 0.68 uA,
+the V_DS of MT5 falls only to 104 mV and the common-mode loop keeps 22
+degrees of margin. No oscillation starts, but that margin is small and
+agrees with the damped ringing described in the next section. At slow
+(1.08 V, 0 C), run by hand with the same deck and that corner's models, the
+margin while the inputs are held is 19 degrees, and without MB1 and MB2 the
+period is 11 us. In the table below, MT5 needs 149 mV to stay in
+saturation.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Gain stage
+     - Inputs
+     - Output common mode
+     - Common-mode loop margin (crossover)
+     - MT5 V_DS
+     - MC1 current
+   * - present schematic
+     - held
+     - steady at 0.22 V
+     - 22 deg (124 kHz)
+     - 104 mV
+     - 0.91 uA
+   * - present schematic
+     - released
+     - steady at vcm
+     - 76 deg (28 kHz)
+     - 377 mV
+     - 1.06 uA
+   * - MB1 and MB2 deleted
+     - held
+     - 0 V to 0.57 V every 8.5 us, outp equal to outn
+     - none, loop gain 1.56 at -180 deg
+     - 58 mV
+     - 0.68 uA
+   * - MB1 and MB2 deleted
+     - released
+     - steady at vcm
+     - 76 deg (28 kHz)
+     - 377 mV
+     - 1.06 uA
+   * - RC shorted
+     - released
+     - 0.80 V peak to peak every 4.7 us
+     - none, loop gain 1.40 at -180 deg
+     - 380 mV
+     - 1.06 uA
+   * - first cut
+     - held
+     - steady at 0.29 V
+     - 92 deg (283 kHz)
+     - 132 mV
+     - 0.19 uA
+
+In the whole circuit the log stage brings its outputs up within about
+0.5 ms, so the held state is short. The function bench with MB1 and MB2
+deleted showed swings of the outputs only in the first 0.15 ms at typical
+and one collapse at 0.47 ms at slow, and the ratio error after the fit did
+not change (0.20 % at typical, 0.14 % at slow). The resized stage as first
+committed rang with a period of 7.5 us from 0.1 ms to 0.3 ms in the function
+bench at typical.
 
 Gain-stage ringing at start-up
 ------------------------------
