@@ -3,7 +3,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists rtl test function plots conformance-mismatch crossings layout-rules gain-startup
+.PHONY: all netlists rtl test function plots conformance-mismatch crossings layout-rules function-mismatch gain-startup
 all: netlists rtl
 
 netlists: $(NETLISTS)
@@ -47,6 +47,10 @@ plots:
 # runs kept outside CI, whose results are recorded in doc/datasheet.md
 conformance-mismatch: all
 	signoff sim signoff/eldlogratio.toml conformance --corner tt --samples 30
+
+function-mismatch: all
+	signoff sim signoff/eldlogratio.toml function --corner slow --samples 30
+	python3 doc/samples.py build/signoff/eldlogratio.sim.function/spec/function
 
 crossings: all
 	signoff sim signoff/eldlogratio.toml function --corner fast --at vdd=1.08

@@ -149,6 +149,50 @@ The crossing of passives against transistors is not run.
 | slow devices, 70 C, 1.08 V | 0.46 | 559 |
 | slow devices, 0 C, 1.32 V | 0.08 | 503 |
 
+`make function-mismatch` runs the function bench with 30 fixed-seed mismatch
+samples at the slow corner (ss, 1.08 V, 0 C, worst-case passives), on the
+schematic, and `doc/samples.py` collects each sample's figures. One run of
+`signoff sim signoff/eldlogratio.toml function --corner slow --samples 30
+-j 2` made the table below. It took 11 minutes on two cores for the 31 runs.
+No sample failed, and every one is within the specification's 1 %. Over
+the samples the ratio error after the fit has a mean of 0.34 % and a sigma of
+0.18 %, the worst being 0.76 % (sample 6), and the settling time after test
+mode runs from 426 us to 579 us.
+
+| Run | ratio error after the fit (%) | settling after test mode (us) |
+|---|---|---|
+| slow, no mismatch | 0.135 | 511 |
+| slow, sample 1 | 0.275 | 457 |
+| slow, sample 2 | 0.272 | 498 |
+| slow, sample 3 | 0.310 | 450 |
+| slow, sample 4 | 0.284 | 487 |
+| slow, sample 5 | 0.219 | 534 |
+| slow, sample 6 | 0.759 | 554 |
+| slow, sample 7 | 0.455 | 507 |
+| slow, sample 8 | 0.580 | 504 |
+| slow, sample 9 | 0.382 | 498 |
+| slow, sample 10 | 0.512 | 534 |
+| slow, sample 11 | 0.232 | 528 |
+| slow, sample 12 | 0.695 | 534 |
+| slow, sample 13 | 0.134 | 518 |
+| slow, sample 14 | 0.243 | 426 |
+| slow, sample 15 | 0.333 | 467 |
+| slow, sample 16 | 0.322 | 457 |
+| slow, sample 17 | 0.299 | 518 |
+| slow, sample 18 | 0.664 | 548 |
+| slow, sample 19 | 0.196 | 503 |
+| slow, sample 20 | 0.295 | 457 |
+| slow, sample 21 | 0.323 | 503 |
+| slow, sample 22 | 0.167 | 534 |
+| slow, sample 23 | 0.473 | 518 |
+| slow, sample 24 | 0.201 | 498 |
+| slow, sample 25 | 0.389 | 503 |
+| slow, sample 26 | 0.087 | 503 |
+| slow, sample 27 | 0.049 | 534 |
+| slow, sample 28 | 0.357 | 507 |
+| slow, sample 29 | 0.461 | 579 |
+| slow, sample 30 | 0.111 | 503 |
+
 ## Not covered yet
 
 The layout, the model of errors and noise, the sequencer's OpenROAD flow,
