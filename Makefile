@@ -3,7 +3,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists rtl test function plots conformance-mismatch crossings
+.PHONY: all netlists rtl test function plots conformance-mismatch crossings layout-rules function-mismatch gain-startup
 all: netlists rtl
 
 netlists: $(NETLISTS)
@@ -23,13 +23,18 @@ build/xschem/%.spice: cells/%.sch
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-# unit tests, then every sign-off configuration
+# unit tests, the own layout rules, then every sign-off configuration
 test: all
 	python3 -m pytest -q tests
+	$(MAKE) --no-print-directory layout-rules
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \
 	done
+
+# own measure of LU.b and of the space beside wide metal; the gds comes from `make gds`
+layout-rules: build/gds/logstage.gds
+	python3 layout/rules.py $< logstage
 
 # the whole front end at the typical corner, with its transfer
 function: all
@@ -45,9 +50,25 @@ conformance-mismatch: all
 	signoff sim signoff/eldlogratio.toml conformance --corner slow --samples 30
 	signoff sim signoff/eldlogratio.toml conformance --corner fast --samples 30
 
+function-mismatch: all
+	signoff sim signoff/eldlogratio.toml function --corner slow --samples 30
+	python3 doc/samples.py build/signoff/eldlogratio.sim.function/spec/function
+
 crossings: all
 	signoff sim signoff/eldlogratio.toml function --corner fast --at vdd=1.08
 	signoff sim signoff/eldlogratio.toml function --corner slow --at temp=70
 	signoff sim signoff/eldlogratio.toml function --corner slow --at vdd=1.32
 	signoff sim crossings/eldlogratio.toml function --corner fast_wcs
 	signoff sim crossings/eldlogratio.toml function --corner slow_bcs
+
+# gain stage alone from a supply ramp at typical; GAIN_CELLS may name other netlists of gainamp and gaindivider
+GAIN_CELLS ?= build/xschem/gainamp.spice build/xschem/gaindivider.spice
+GAINSTART_DIR ?= build/gainstart/run
+gain-startup: netlists
+	@mkdir -p $(GAINSTART_DIR)
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(GAINSTART_DIR)/
+	echo 'set num_threads=1' >> $(GAINSTART_DIR)/.spiceinit
+	cat build/xschem/bias.spice $(GAIN_CELLS) > $(GAINSTART_DIR)/cells.spice
+	cd $(GAINSTART_DIR) && PDK_ROOT=$(PDK_ROOT) PDK=ihp-sg13g2 ngspice -b $(CURDIR)/benches/gainstart.sp > run.log
+	grep -E '^[a-z0-9_]+ = ' $(GAINSTART_DIR)/run.log
+	python3 benches/gainstart.py $(GAINSTART_DIR)
