@@ -1,10 +1,11 @@
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists rtl test function plots conformance-mismatch crossings
-all: netlists rtl
+.PHONY: all netlists rtl gds test function plots conformance-mismatch crossings
+all: netlists rtl gds
 
 netlists: $(NETLISTS)
 
@@ -13,6 +14,15 @@ rtl: build/rtl/sequencer.vvp
 build/rtl/sequencer.vvp: rtl/sequencer.sv rtl/sequencer_cosim.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -o $@ $^
+
+gds: build/gds/logstage.gds
+
+# the log stage, drawn by its magic script in batch
+build/gds/logstage.gds: layout/logstage.tcl
+	@mkdir -p $(@D)
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/gds/logstage.log 2>&1 || { tail -20 build/gds/logstage.log; exit 1; }
+	@grep '^logstage:' build/gds/logstage.log
+	@test -s $@
 
 # xschem needs a .xschem folder in HOME and a private undo store when runs overlap
 build/xschem/%.spice: cells/%.sch

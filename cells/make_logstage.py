@@ -43,11 +43,6 @@ class Sheet:
         self.label(x, y + 30, minus)
         self.note(x + 20, y + 40, text)
 
-    def wire(self, x, y, net, value):
-        self.lines.append(f"C {{capa.sym}} {x} {y} 0 0 {{name=Cwire_{net} m=1 value={value}}}")
-        self.label(x, y - 30, net)
-        self.label(x, y + 30, "vss")
-
     def text(self):
         return "\n".join(self.lines) + "\n"
 
@@ -112,12 +107,6 @@ def logota():
     sheet.cmim(600, 300, "CLP2", side, side, "logp", "vss", "as clp1")
     sheet.cmim(800, 300, "CLN1", side, side, "logn", "vss", "as clp1")
     sheet.cmim(1000, 300, "CLN2", side, side, "logn", "vss", "as clp1")
-
-    # wire loads
-    for index, (net, value) in enumerate([("fold_p", "5f"), ("fold_n", "5f"), ("tail", "5f"), ("tail_source", "3f"),
-                                          ("sink_p", "3f"), ("sink_n", "3f"), ("pcasc", "5f"),
-                                          ("ncasc", "5f"), ("nbias", "5f")]):
-        sheet.wire(200 * index, 600, net, value)
     return sheet
 
 
@@ -145,10 +134,6 @@ def logcmfb():
     # control diode
     sheet.mos(800, -300, "MCD", "n", "0.6u", "80u", 2, "cmfb", "cmfb", "vss", "vss",
               "two sink units, so each sink takes half of 12.5 nA")
-
-    # wire loads
-    for index, (net, value) in enumerate([("tail_logp", "3f"), ("tail_logn", "3f"), ("cmfb", "5f")]):
-        sheet.wire(200 * index, 0, net, value)
     return sheet
 
 
