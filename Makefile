@@ -4,7 +4,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists rtl gds test function plots conformance-mismatch crossings
+.PHONY: all netlists rtl gds layout-png test function plots conformance-mismatch crossings
 all: netlists rtl gds
 
 netlists: $(NETLISTS)
@@ -23,6 +23,12 @@ build/gds/logstage.gds: layout/logstage.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/gds/logstage.log 2>&1 || { tail -20 build/gds/logstage.log; exit 1; }
 	@grep '^logstage:' build/gds/logstage.log
 	@test -s $@
+
+# picture of the drawn log stage for the docs
+layout-png: doc/layout.png
+
+doc/layout.png: build/gds/logstage.gds doc/layout_png.py
+	klayout -zz -r doc/layout_png.py -rd gds=$< -rd png=$@
 
 # xschem needs a .xschem folder in HOME and a private undo store when runs overlap
 build/xschem/%.spice: cells/%.sch

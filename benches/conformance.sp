@@ -1,5 +1,4 @@
 eldlogratio conformance, dc transfer after the tester fit
-.include $ROOT/spice/logstage.spice
 .include $ROOT/spice/gainstage.spice
 .include $ROOT/spice/frontend.spice
 

@@ -1,5 +1,4 @@
 eldlogratio function, whole front end with its sequencer from a supply ramp
-.include $ROOT/spice/logstage.spice
 .include $ROOT/spice/gainstage.spice
 .include $ROOT/spice/frontend.spice
 

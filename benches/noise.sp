@@ -1,5 +1,4 @@
 eldlogratio noise at the gain-stage output, Iy = Ix = 20 nA, an estimate from .noise
-.include $ROOT/spice/logstage.spice
 .include $ROOT/spice/gainstage.spice
 .include $ROOT/spice/frontend.spice
 

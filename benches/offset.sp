@@ -1,5 +1,4 @@
 eldlogratio offset at the log-stage output, Iy = Ix = 125 nA
-.include $ROOT/spice/logstage.spice
 .include $ROOT/spice/gainstage.spice
 .include $ROOT/spice/frontend.spice
 

@@ -1,5 +1,4 @@
 eldlogratio power at 1.2 V with test mode off
-.include $ROOT/spice/logstage.spice
 .include $ROOT/spice/gainstage.spice
 .include $ROOT/spice/frontend.spice
 

@@ -1,5 +1,4 @@
 eldlogratio response to Iy at Iy = Ix = 20 nA
-.include $ROOT/spice/logstage.spice
 .include $ROOT/spice/gainstage.spice
 .include $ROOT/spice/frontend.spice
 
