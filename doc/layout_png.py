@@ -16,4 +16,7 @@ view.zoom_fit()
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "false")
-view.save_image_with_options(png, 480, 440, 0, 0, 0, pya.DBox(), False)
+box = view.active_cellview().layout().top_cell().dbbox()
+width = 480
+height = round(width * box.height() / box.width())
+view.save_image_with_options(png, width, height, 0, 0, 0, box.enlarged(2, 2), False)

@@ -330,8 +330,8 @@ foreach net $nets {
 }
 set bars_top [expr {$devices_top + [llength $nets] * $spine_pitch}]
 
-# 5 pF plates, logp on the left and logn on the right; the kit's generator clamps a
-# cap_cmim to 30 um unless it is given wmax and lmax
+# 5 pF plates in one row, logp on the left and logn on the right; the kit's generator
+# clamps a cap_cmim to 30 um unless it is given wmax and lmax
 set plate [magic::gencell_makecell sg13g2::cap_cmim w 57.7 l 57.7 wmax 60 lmax 60 doports 0]
 load $plate
 select top cell
@@ -341,19 +341,18 @@ load logstage
 units internal
 set caps_bottom [expr {$bars_top + 8.0}]
 set plate_gap 3.0
-foreach {name col row} {CLP1 -1 0 CLP2 -1 1 CLN1 1 0 CLN2 1 1} {
-    set x0 [expr {$col < 0 ? -$plate_gap / 2.0 - $plate_size : $plate_gap / 2.0}]
-    set y0 [expr {$caps_bottom + $row * $plate_size}]
-    box [um $x0] [um $y0] [um $x0] [um $y0]
+foreach {name slot} {CLP2 -2 CLP1 -1 CLN1 0 CLN2 1} {
+    set x0 [expr {$plate_gap / 2.0 + $slot * ($plate_size + $plate_gap)}]
+    box [um $x0] [um $caps_bottom] [um $x0] [um $caps_bottom]
     getcell $plate
     lassign [box values] qx1 qy1 qx2 qy2
     set plate_box($name) [list [expr {$qx1 / 200.0}] [expr {$qy1 / 200.0}] [expr {$qx2 / 200.0}] [expr {$qy2 / 200.0}]]
 }
 
-# bottom plates on vss: metal5 bridge between the columns, via4 from the vss spine
-lassign $plate_box(CLP1) ax1 ay1 ax2 ay2
+# bottom plates on vss: metal5 across the gaps, via4 from the vss spines in the middle
+lassign $plate_box(CLP2) ax1 ay1 ax2 ay2
 lassign $plate_box(CLN2) bx1 by1 bx2 by2
-area metal5 [expr {$ax2 - 0.5}] [expr {$ay1 + 5}] [expr {$bx1 + 0.5}] [expr {$by2 - 5}]
+area metal5 [expr {$ax2 - 0.5}] [expr {$ay1 + 5}] [expr {$bx1 + 0.5}] [expr {$ay2 - 5}]
 area metal5 -2.5 [expr {$ay1 - 3.0}] 2.5 [expr {$ay1 + 6.0}]
 set vss_x $spine_x(vss)
 foreach x [list -$vss_x $vss_x] {
@@ -361,12 +360,12 @@ foreach x [list -$vss_x $vss_x] {
     pad via4 $x [expr {$ay1 - 2.0}] 0.4
 }
 
-# top plates: topmetal1 joins each column and comes down to a metal5 island over its spine
-foreach {net upper lower dir} {logp CLP2 CLP1 -1 logn CLN2 CLN1 1} {
-    lassign $plate_box($lower) x1 y1 x2 y2
-    lassign $plate_box($upper) ux1 uy1 ux2 uy2
-    set xc [expr {($x1 + $x2) / 2.0}]
-    area metal6 [expr {$x1 + 0.4}] [expr {$y2 - 1}] [expr {$x2 - 0.4}] [expr {$uy1 + 1}]
+# top plates: topmetal1 joins the two plates of a net and comes down from the inner one to a
+# metal5 island over its spine
+foreach {net outer inner dir} {logp CLP2 CLP1 -1 logn CLN2 CLN1 1} {
+    lassign $plate_box($inner) x1 y1 x2 y2
+    lassign $plate_box($outer) ox1 oy1 ox2 oy2
+    area metal6 [expr {min($x1, $ox1) + 1.0}] [expr {$y1 + 0.4}] [expr {max($x2, $ox2) - 1.0}] [expr {$y2 - 0.4}]
     set sx [expr {$dir * $spine_x($net)}]
     set island_y [expr {$y1 - 4.0}]
     set tx [expr {$dir > 0 ? max($sx, $x1 + 3.0) : min($sx, $x2 - 3.0)}]
