@@ -1,11 +1,3 @@
-# log stage of eldlogratio: logota, logcmfb, transdiodes and the 10 pF loads as one cell
-#
-# Run from the project's root by magic in batch with the kit's magicrc. Devices come from the
-# kit's generators. Every device has its own guard ring, so each nmos has a substrate tie
-# within a micron and each pmos its own well tie. The devices stand in two columns with the
-# net spines between them: every terminal is a metal3 jog at its own height that runs to its
-# net's metal4 spine, and the two spines of a net are joined by a metal3 bar at the top.
-
 set gds build/gds/logstage.gds
 
 units internal
@@ -84,7 +76,10 @@ load logstage
 units internal
 box 0 0 0 0
 
-# spines: one per net on each side of the middle, left ones mirrored to the right
+# two device columns with the nets between them: every terminal is a metal3 jog at its own
+# height to its net's metal4 spine on its side, and the two spines of a net are joined by a
+# metal3 bar above the devices; every device has its own guard ring, so each nmos has a
+# substrate tie within a micron
 set nets {vss vdd ibias nbias ncasc pcasc fold_p fold_n tail tail_source sink_p sink_n
           cmfb tail_logp tail_logn vcm logp logn inx iny}
 set spine_pitch 0.8
@@ -110,7 +105,6 @@ proc put {kind side y} {
     lassign [box values] px1 py1 px2 py2
     set cx [expr {($px1 + $px2) / 400.0}]
     set cy [expr {($py1 + $py2) / 400.0}]
-    if {[info exists ::env(LOGSTAGE_DEBUG)]} { puts "place $kind $side at $cx $cy, [expr {$px1/200.0}] [expr {$py1/200.0}] [expr {$px2/200.0}] [expr {$py2/200.0}] wanted $x0 $y0" }
     return [dict create kind $kind side $side cx $cx cy $cy]
 }
 
@@ -196,8 +190,6 @@ proc tie_narrow {device} {
 
 # the guard ring joined to the near end strip at height dy
 proc tie {device dy} {
-    global shape
-    set s $shape([dict get $device kind])
     set k [near_strip $device]
     set x [strip_x $device $k]
     set out [expr {$k == 0 ? -1 : 1}]
@@ -234,7 +226,6 @@ proc mos {kind side y near far gate bulk} {
     }
     gates $device $gate
     if {$bulk ne $near} { ring $device $bulk }
-    return [expr {2 * [dict get $shape($kind) half_y]}]
 }
 
 # a multi-finger device: end strips (and every second one) on outer, the others on inner
@@ -247,19 +238,13 @@ proc fingers {kind side y outer inner gate bulk level} {
     }
     gates $device $gate
     if {$bulk eq $outer} { tie $device $level } else { ring $device $bulk }
-    return [expr {2 * [dict get $shape($kind) half_y]}]
-}
-
-proc height {kind} {
-    global shape
-    return [expr {2 * [dict get $shape($kind) half_y]}]
 }
 
 # rows from the bottom, a left and a right device at one height
 set y 0.0
 proc row {kind gap left right} {
-    global y
-    set h [height $kind]
+    global y shape
+    set h [expr {2 * [dict get $shape($kind) half_y]}]
     set yc [expr {$y + $h / 2.0}]
     if {[llength $left]} { {*}[lindex $left 0] $kind 1 $yc {*}[lrange $left 1 end] }
     if {[llength $right]} { {*}[lindex $right 0] $kind -1 $yc {*}[lrange $right 1 end] }
