@@ -1,5 +1,4 @@
 eldlogratio test path leakage into the inputs in normal mode
-.include $ROOT/spice/logstage.spice
 .include $ROOT/spice/gainstage.spice
 
 vdd vdd 0 {vdd}

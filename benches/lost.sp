@@ -34,10 +34,10 @@ xdiodes inx iny logp logn 0 transdiodes
 * well junctions of MX and MY as in the front end
 vwell_x inx well_x 0
 vwell_y iny well_y 0
-xwell_x1 well_x 0 ddnwpsub l=16u w=10u
-xwell_x2 well_x 0 ddnwpsub l=16u w=10u
-xwell_y1 well_y 0 ddnwpsub l=16u w=10u
-xwell_y2 well_y 0 ddnwpsub l=16u w=10u
+xwell_x1 well_x 0 ddnwpsub l=14.6u w=7.46u
+xwell_x2 well_x 0 ddnwpsub l=14.6u w=7.46u
+xwell_y1 well_y 0 ddnwpsub l=14.6u w=7.46u
+xwell_y2 well_y 0 ddnwpsub l=14.6u w=7.46u
 
 * gain-stage input pair as the load of logp and logn
 xamp logp logn fbp fbn mid outp outn vcm igain vdd 0 gainamp

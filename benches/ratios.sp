@@ -1,5 +1,4 @@
 eldlogratio test path ratios, loaded by the log stage
-.include $ROOT/spice/logstage.spice
 .include $ROOT/spice/gainstage.spice
 
 vdd vdd 0 {vdd}

@@ -30,6 +30,12 @@ iinj_log_n 0 logn dc 0 ac 0
 xcmfb logp_load logn_load vcm ilog cmfb vdd 0 logcmfb
 xdiodes inx iny logp_load logn_load 0 transdiodes
 
+* well junctions of MX and MY as in the front end
+xwell_x1 inx 0 ddnwpsub l=14.6u w=7.46u
+xwell_x2 inx 0 ddnwpsub l=14.6u w=7.46u
+xwell_y1 iny 0 ddnwpsub l=14.6u w=7.46u
+xwell_y2 iny 0 ddnwpsub l=14.6u w=7.46u
+
 * gain stage, broken between the amplifier and the divider with the adc load
 xamp logp_load logn_load fbp fbn mid outp outn vcm igain vdd 0 gainamp
 vinj_gain_p outp_load outp dc 0 ac 0

@@ -18,12 +18,13 @@ xtestpath pdx pdy inx iny test_true test_b quarter_true quarter_b unity_true uni
 xlog inx iny logp logn vcm ilog vdd vss logstage
 xgain logp logn outp outn vcm igain vdd vss gainstage
 
-* well junctions of MX and MY to the substrate, one island to each half; the
-* kit has no plain n-well diode, so its isolation-box outer junction stands in
-xwell_x1 inx vss ddnwpsub l=16u w=10u
-xwell_x2 inx vss ddnwpsub l=16u w=10u
-xwell_y1 iny vss ddnwpsub l=16u w=10u
-xwell_y2 iny vss ddnwpsub l=16u w=10u
+* well junctions of MX and MY to the substrate, one 14.6 um by 7.46 um island
+* to each half as drawn; the kit has no plain n-well diode, so its isolation-box
+* outer junction stands in
+xwell_x1 inx vss ddnwpsub l=14.6u w=7.46u
+xwell_x2 inx vss ddnwpsub l=14.6u w=7.46u
+xwell_y1 iny vss ddnwpsub l=14.6u w=7.46u
+xwell_y2 iny vss ddnwpsub l=14.6u w=7.46u
 
 * estimated wire loads between the blocks
 cwire_inx inx vss 60f
