@@ -154,10 +154,12 @@ so the gain-stage inputs stay between 0.1 V and 0.25 V for about 0.3 ms.
 During that time the gain stage rang between the rails with a period near
 10 us. With the log pair cut off, the CMFB drove its sense pair towards
 cut-off, the pair's tail left saturation, the degeneration between the split
-tails was lost and the common-mode loop gain rose about 25 times. Bypass
-devices MB1 and MB2 (gate on the tail bias, source on the log-pair tails)
-now carry the log-pair tail current into the stage nodes while the inputs
-are low, so the CMFB keeps its range. One swing with damped ringing remains
+tails was lost and the common-mode loop gain rose about 16 times at 30 kHz
+(bench gainstart). Bypass devices MB1 and MB2 (gate on the tail bias,
+source on the log-pair tails) now carry the log-pair tail current into the
+stage nodes while the inputs are low. The common-mode loop then keeps 22
+degrees of margin, although the output common mode stays at 0.22 V until
+the inputs rise. One swing with damped ringing remains
 at slow, and it has died out about 140 us into the ramp. Their leakage in
 normal operation costs 0.005 % of linearity at slow.
 
@@ -251,3 +253,14 @@ every unit loses alike. The bench now compares the channel currents of one
 Ix unit and one reference unit in the double state, which gives 0.03 % at
 typical, 0.21 % at slow and −0.07 % at fast. These figures come from
 ``signoff sim`` of bench ratios at each corner, on the schematic.
+
+Operating point lost on the extracted log stage
+-----------------------------------------------
+
+The first conformance run on the extracted log stage read 61 % at slow. At
+Iy = 320 nA every operating-point method failed, and ngspice's fallback
+transient, at its default length, stopped while the 10 pF log loops were
+still slewing, with the outputs near 0 V. The configuration now sets
+``optran 1 1 1 1u 10m 2m``, so that a fallback transient runs long enough
+to settle. It changes nothing where the operating point converges, and
+conformance at slow reads 0.38 % with it.

@@ -2,7 +2,8 @@
 
 python3 doc/plots.py build/signoff/eldlogratio/spec writes doc/function_tt.png
 and doc/transfer_tt.png from the typical-corner runs of benches function and
-conformance. Both plots come from the schematic.
+conformance. Both plots come from the extracted log stage, with the other
+blocks as schematics.
 """
 
 import sys
@@ -35,7 +36,7 @@ def function_plot(run):
     axis.set_ylim(-0.8, 0.8)
     axis.set_xlabel("time (ms)")
     axis.set_ylabel("output (V)")
-    axis.set_title("function bench, typical corner, schematic", fontsize=9)
+    axis.set_title("function bench, typical corner, log stage extracted", fontsize=9)
     axis.legend(fontsize=7, loc="lower right")
     figure.tight_layout()
     figure.savefig(OUT / "function_tt.png", dpi=80)
@@ -59,7 +60,7 @@ def transfer_plot(run):
     upper.semilogx(125 * ratios, fitted.offset + fitted.slope * np.log(ratios), "--", lw=1, label="tester fit")
     upper.set_ylabel("output (V)")
     upper.legend(fontsize=7)
-    upper.set_title("conformance bench, Ix = 125 nA, typical corner, schematic", fontsize=9)
+    upper.set_title("conformance bench, Ix = 125 nA, typical corner, log stage extracted", fontsize=9)
     lower.semilogx(125 * ratios, errors, "o-", ms=3)
     lower.axhline(1, color="r", lw=0.8)
     lower.axhline(-1, color="r", lw=0.8)

@@ -6,7 +6,7 @@ enter through matched weak-inversion PMOS transdiodes in the feedback of a
 fully differential folded-cascode OTA, so the log stage gives V(logp) −
 V(logn) = n·V_T·ln(Iy/Ix). A two-stage Miller amplifier adds a gain of eight
 for the ADC, which gives 249 mV per neper at the output at typical (bench
-function, schematic). A test path forces the ratios 1/4, 1 and 2 from the
+function, log stage extracted). A test path forces the ratios 1/4, 1 and 2 from the
 reference current under a SystemVerilog sequencer, so that a tester can fit
 offset and slope.
 
@@ -37,34 +37,45 @@ sequencer: clk, rst_n and test_en in, test, enables and ready out
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet) in one
-run of `signoff run signoff/eldlogratio.toml`, at the typical (tt, 1.2 V,
-27 C), slow (ss, 1.08 V, 0 C, worst-case passives) and fast (ff, 1.32 V,
-70 C, best-case passives) corners. Mismatch rows use 30 fixed-seed samples at
-typical. The worst corner is given.
+Every figure below comes from one run of `signoff run
+signoff/eldlogratio.toml`, at the typical (tt, 1.2 V, 27 C), slow (ss,
+1.08 V, 0 C, worst-case passives) and fast (ff, 1.32 V, 70 C, best-case
+passives) corners, with the log stage drawn and extracted (capacitance only)
+and the other blocks as schematics. The stability and lost-current benches
+break loops and probe devices inside the log stage, so they use its
+schematic leaves. Mismatch rows use 30 fixed-seed samples at typical. The
+worst corner is given.
 
 | Row | Limit | Worst | Where | Bench |
 |---|---|---|---|---|
-| function_tt: ratio error after the tester fit, whole circuit with sequencer | at most 1 % | 0.20 % | tt | function |
-| function: the same at every corner | at most 1 % | 0.58 % | fast | function |
-| conformance: ratio error after the tester fit, Iy 20 nA to 400 nA, Ix 125 nA | at most 1 % | 0.60 % | fast | conformance |
-| offset at the log-stage output, Iy = Ix = 125 nA, sigma | at most 3 mV | 0.96 mV | tt, 30 samples | offset |
-| phase margin, log loop, 20 nA to 400 nA | at least 50 deg | 71.2 deg | fast, 20 nA | stability |
-| phase margin, log-stage CMFB loop | at least 50 deg | 87.8 deg | tt, 20 nA | stability |
-| phase margin, gain-stage loop, with and without signal | at least 50 deg | 61.8 deg | fast | stability |
+| function_tt: ratio error after the tester fit, whole circuit with sequencer | at most 1 % | 0.27 % | tt | function |
+| function: the same at every corner | at most 1 % | 0.37 % | slow | function |
+| conformance: ratio error after the tester fit, Iy 20 nA to 400 nA, Ix 125 nA | at most 1 % | 0.39 % | fast | conformance |
+| conformance_mismatch: the same in every one of 30 samples | at most 1 % | 0.61 % | tt, sample 6 | conformance |
+| offset at the log-stage output, Iy = Ix = 125 nA, sigma | at most 3 mV | 1.22 mV | tt, 30 samples | offset |
+| phase margin, log loop, 20 nA to 400 nA (schematic leaves) | at least 50 deg | 71.6 deg | fast, 20 nA | stability |
+| phase margin, log-stage CMFB loop (schematic leaves) | at least 50 deg | 88.1 deg | tt, 20 nA | stability |
+| phase margin, gain-stage loop, with and without signal | at least 50 deg | 61.9 deg | fast | stability |
 | phase margin, gain-stage CMFB loop, with and without signal | at least 50 deg | 64.0 deg | fast | stability |
 | -3 dB bandwidth at Iy = Ix = 20 nA | at least 2 kHz | 3.88 kHz | slow | response |
-| rms ratio noise from .noise, 10 Hz to 1 kHz, 20 nA (an estimate) | at most 0.08 % | 0.075 % | slow | noise |
-| test ratio 1/4, sigma of its error | at most 1 % | 0.21 % | tt, 30 samples | ratios |
-| test ratio 1, sigma of its error | at most 1 % | 0.16 % | tt, 30 samples | ratios |
-| test ratio 2, sigma of its error | at most 1 % | 0.14 % | tt, 30 samples | ratios |
+| rms ratio noise from .noise, 10 Hz to 1 kHz, 20 nA (an estimate) | at most 0.08 % | 0.077 % | slow | noise |
+| test ratio 1/4, sigma of its error | at most 1 % | 0.22 % | tt, 30 samples | ratios |
+| test ratio 1, sigma of its error | at most 1 % | 0.15 % | tt, 30 samples | ratios |
+| test ratio 2, sigma of its error | at most 1 % | 0.12 % | tt, 30 samples | ratios |
 | power at 1.2 V, test mode off | at most 50 uW | 13.4 uW | tt | power |
-| leakage of the test path into an input, 70 C | at most 0.2 nA | 0.030 nA | fast | leakage |
+| leakage of the test path into an input, 70 C | at most 0.2 nA | 0.016 nA | tt | leakage |
+| lost_current: current that leaves an input other than through its transdiode, 20 nA (schematic leaves) | at most 0.15 nA | 0.128 nA | fast | lost |
 | sequencer testbench, failed checks | 0 | 0 | Icarus | sequencer |
 | sequencer outputs unknown after reset | 0 | 0 | Icarus | sequencer |
 | model agreement, tracking (stretch) | 0.5 mV, 3 % | not built | | |
 | sequencer route and slack at slow and fast | 0 violations, 0 ns | not built | | |
 | conformance from 2 nA to 2 uA (stretch) | 1 % | not built | | |
+
+Rows conformance_mismatch and lost_current are the project's own. The
+drawn log stage has a configuration of its own, `signoff/logstage.toml`,
+which passes the kit's DRC deck, LVS, extraction and its row (the -3 dB
+bandwidth of the log stage alone, 3.35 kHz at fast, at least 2 kHz), with
+the verdict SIGNOFF PASS.
 
 The figures of the whole circuit (row function) come from bench `function`:
 the front end with its sequencer in Icarus through d_cosim, started from a
@@ -88,20 +99,25 @@ On a fresh machine, from the project's root:
 | Command | What it does |
 |---|---|
 | `make function` | the main job: the whole front end at the typical corner, printing the tester fit and the ratio error at each Iy step |
-| `make test` | the tests: the unit tests of the measurement code (pytest), then `signoff run` on every configuration in `signoff/` |
+| `make test` | the tests: the unit tests (pytest), the own check of LU.b and wide-metal spacing on the drawn log stage, then `signoff run` on every configuration in `signoff/` |
+| `make gds`, `make layout-png` | the log stage's GDS from its Magic script into `build/gds/`, and its picture in `doc/` |
+| `make crossings`, `make conformance-mismatch`, `make function-mismatch`, `make gain-startup` | runs outside CI whose results are recorded in the datasheet |
 
 `bash .ci/run` installs what the tests use and runs `make test`. The tools
 that no package provides must be on the path: ngspice 45, xschem, Icarus
-Verilog 13 and signoff, with the IHP SG13G2 PDK under `$PDK_ROOT`. The
-Python packages (numpy, scipy, pytest, and matplotlib for `make plots`) come
-from PyPI, as named in `requirements.txt`, and every one is served.
+Verilog 13, Magic, Netgen, KLayout and signoff, with the IHP SG13G2 PDK
+under `$PDK_ROOT`. The Python packages (numpy, scipy, pytest, klayout, and
+matplotlib for `make plots`) come from PyPI, as named in
+`requirements.txt`, and every one is served.
 
 ## Contents
 
 | Folder | Content |
 |---|---|
-| `cells/` | xschem leaf cells: logota, logcmfb, transdiodes, gainamp, gaindivider, testpath, bias; the scripts that type out the regular ones |
-| `spice/` | the subcircuits above the leaves: logstage, gainstage and the top level frontend |
+| `cells/` | xschem cells: logota, logcmfb, transdiodes and the drawn logstage that holds them, gainamp, gaindivider, testpath, bias; the scripts that type out the regular ones |
+| `spice/` | the subcircuits above the leaves: gainstage and the top level frontend |
+| `layout/` | the Magic script of the log stage and the own check of LU.b and wide-metal spacing |
+| `crossings/` | the configuration that adds the crossings of passives against transistors, outside CI |
 | `rtl/` | the sequencer and its d_cosim wrapper |
 | `benches/` | ngspice decks of every bench, and the sequencer testbench |
 | `eldlogratio/` | the bench tester and the measurements that the benches call |
