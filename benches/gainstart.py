@@ -13,6 +13,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from eldlogratio import loopgain  # noqa: E402
+from eldlogratio.post import loop_gain  # noqa: E402
 from eldlogratio.tables import read_table  # noqa: E402
 
 WINDOWS = {"held": (0.5e-3, 1.0e-3), "released": (1.5e-3, 2.0e-3)}
@@ -29,15 +30,6 @@ def swing(table, start, stop):
     falls = np.nonzero((level[:-1] > middle) & (level[1:] <= middle))[0]
     period = float(np.median(np.diff(time[falls]))) if falls.size > 2 else float("nan")
     return float(level.max() - level.min()), period
-
-
-def common_mode_loop(folder, state):
-    voltage = read_table(folder / f"cm_{state}_v.txt")
-    current = read_table(folder / f"cm_{state}_i.txt")
-    frequency = np.real(voltage["frequency"])
-    loop = loopgain.tian(loopgain.mode(voltage["vxp"], voltage["vxn"], "cm"),
-                         loopgain.mode(current["ivp"], current["ivn"], "cm"))
-    return frequency, loop
 
 
 def gain_at_phase_crossover(frequency, loop):
@@ -68,7 +60,7 @@ def main(argv):
                 failed = True
 
         for state in WINDOWS:
-            frequency, loop = common_mode_loop(folder, state)
+            frequency, loop = loop_gain(folder, f"cm_{state}", "cm")
             gain = gain_at_phase_crossover(frequency, loop)
             if gain is not None:
                 print(f"{state}_cm_gain_at_180 = {gain:.3g}")

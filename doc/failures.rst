@@ -75,20 +75,20 @@ the load current. MC1 must then run below the current of its tail MT5, and
 RC (9.3 MOhm) between the split tails passes only tens of nanoamperes of the
 difference, so MT5 leaves saturation. MC1 then works without the
 degeneration that keeps the common-mode loop's crossover below the cmfb node
-pole. The crossover moves from 28 kHz to beyond the frequency where the loop
-phase reaches -180 degrees, where the loop gain is 1.56, and the common-mode
+pole. The crossover moves from 30 kHz to beyond the frequency where the loop
+phase reaches -180 degrees, where the loop gain is 1.88, and the common-mode
 loop swings between the rails with a period of 8.5 us. With RC shorted the
 stage oscillates with its inputs in range as well, which shows that the
-degeneration alone holds that loop stable. The first cut keeps 92 degrees in
+degeneration alone holds that loop stable. The first cut keeps 70 degrees in
 the held state.
 
 MB1 and MB2 are the fix. They carry the log-pair tail current into the stage
 nodes while the inputs are low, so MC1 runs at 0.91 uA instead of 0.68 uA,
-the V_DS of MT5 falls only to 104 mV and the common-mode loop keeps 22
+the V_DS of MT5 falls only to 104 mV and the common-mode loop keeps 12
 degrees of margin. No oscillation starts, but that margin is small and
 agrees with the damped ringing described in the next section. At slow
 (1.08 V, 0 C), run by hand with the same deck and that corner's models, the
-margin while the inputs are held is 19 degrees, and without MB1 and MB2 the
+margin while the inputs are held is 10 degrees, and without MB1 and MB2 the
 period is 11 us. In the table below, MT5 needs 149 mV to stay in
 saturation.
 
@@ -104,39 +104,45 @@ saturation.
    * - present schematic
      - held
      - steady at 0.22 V
-     - 22 deg (124 kHz)
+     - 12 deg (137 kHz)
      - 104 mV
      - 0.91 uA
    * - present schematic
      - released
      - steady at vcm
-     - 76 deg (28 kHz)
+     - 71 deg (30 kHz)
      - 377 mV
      - 1.06 uA
    * - MB1 and MB2 deleted
      - held
      - 0 V to 0.57 V every 8.5 us, outp equal to outn
-     - none, loop gain 1.56 at -180 deg
+     - none, loop gain 1.88 at -180 deg
      - 58 mV
      - 0.68 uA
    * - MB1 and MB2 deleted
      - released
      - steady at vcm
-     - 76 deg (28 kHz)
+     - 71 deg (30 kHz)
      - 377 mV
      - 1.06 uA
    * - RC shorted
      - released
      - 0.80 V peak to peak every 4.7 us
-     - none, loop gain 1.40 at -180 deg
+     - none, loop gain 2.76 at -180 deg
      - 380 mV
      - 1.06 uA
    * - first cut
      - held
      - steady at 0.29 V
-     - 92 deg (283 kHz)
+     - 70 deg (362 kHz)
      - 132 mV
      - 0.19 uA
+
+The first figures of this bench took the current injection with the sign
+opposite to the stability bench's and overstated every margin (22 degrees
+held at typical, 76 degrees released). The bench now takes its loop gain
+from the same code as the stability bench, and its released margin equals
+row pm_gain_cmfb (70.7 degrees at typical, 75.2 at slow).
 
 In the whole circuit the log stage brings its outputs up within about
 0.5 ms, so the held state is short. The function bench with MB1 and MB2
@@ -154,10 +160,10 @@ so the gain-stage inputs stay between 0.1 V and 0.25 V for about 0.3 ms.
 During that time the gain stage rang between the rails with a period near
 10 us. With the log pair cut off, the CMFB drove its sense pair towards
 cut-off, the pair's tail left saturation, the degeneration between the split
-tails was lost and the common-mode loop gain rose about 16 times at 30 kHz
+tails was lost and the common-mode loop gain rose about 14 times at 30 kHz
 (bench gainstart). Bypass devices MB1 and MB2 (gate on the tail bias,
 source on the log-pair tails) now carry the log-pair tail current into the
-stage nodes while the inputs are low. The common-mode loop then keeps 22
+stage nodes while the inputs are low. The common-mode loop then keeps 12
 degrees of margin, although the output common mode stays at 0.22 V until
 the inputs rise. One swing with damped ringing remains
 at slow, and it has died out about 140 us into the ramp. Their leakage in

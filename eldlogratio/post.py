@@ -113,15 +113,21 @@ def conformance(folder):
     emit("error_pct", abs(tester.worst(errors)))
 
 
-def loop_margin(folder, stem, kind):
+def loop_gain(folder, stem, kind):
     first = read_table(folder / f"{stem}_v.txt")
     second = read_table(folder / f"{stem}_i.txt")
     frequency = column(first, "frequency")
     if not np.allclose(frequency, column(second, "frequency")):
         raise ValueError(f"{stem}: the two injections differ in frequency")
     vx = loopgain.mode(column(first, "vxp"), column(first, "vxn"), kind)
+
+    # the deck reads i(vinj), which flows from the load into the driver
     i2 = -loopgain.mode(column(second, "ivp"), column(second, "ivn"), kind)
-    return loopgain.phase_margin(frequency, loopgain.tian(vx, i2))
+    return np.real(frequency), loopgain.tian(vx, i2)
+
+
+def loop_margin(folder, stem, kind):
+    return loopgain.phase_margin(*loop_gain(folder, stem, kind))
 
 
 def stability(folder):
