@@ -90,26 +90,39 @@ def function(folder):
     emit("settle_us", 1e6 * settle)
 
 
-def conformance(folder):
+def fitted_sweep(path):
+    """Tester fit from the three test readings of a DC record, and the ratio error of each swept point."""
     readings = {}
     points = []
-    for line in (folder / "conformance.txt").read_text().splitlines():
+    for line in path.read_text().splitlines():
         fields = line.split()
         if not fields:
             continue
         if len(fields) != 2:
-            raise ValueError(f"conformance.txt: cannot read {line!r}")
+            raise ValueError(f"{path.name}: cannot read {line!r}")
         key, value = fields[0], float(fields[1])
         if key in tester.TEST_RATIOS:
             readings[key] = value
         else:
             points.append((float(key), value))
     if len(points) < 2:
-        raise ValueError("conformance.txt: fewer than two swept points")
+        raise ValueError(f"{path.name}: fewer than two swept points")
     fitted = tester.fit(readings)
     ratios, values = zip(*points)
-    errors = tester.ratio_errors_pct(fitted, values, ratios)
+    return fitted, np.array(ratios), tester.ratio_errors_pct(fitted, values, ratios)
+
+
+def conformance(folder):
+    fitted, _, errors = fitted_sweep(folder / "conformance.txt")
     emit("slope_mv", 1e3 * fitted.slope)
+    emit("error_pct", abs(tester.worst(errors)))
+
+
+def wide(folder):
+    fitted, ratios, errors = fitted_sweep(folder / "wide.txt")
+    emit("slope_mv", 1e3 * fitted.slope)
+    for ratio, error in zip(ratios, errors):
+        emit(f"error_{125 * ratio:g}n_pct".replace(".", "p"), error)
     emit("error_pct", abs(tester.worst(errors)))
 
 
@@ -166,6 +179,7 @@ def noise(folder):
 BENCHES = {
     "function": function,
     "conformance": conformance,
+    "wide": wide,
     "stability": stability,
     "response": response,
     "noise": noise,

@@ -160,6 +160,30 @@ def test_conformance_garbled_line_fails(tmp_path):
         post.conformance(tmp_path)
 
 
+def wide_file(path, errors):
+    lines = [f"{name} {OFFSET + SLOPE * np.log(ratio):.9f}" for name, ratio in (("quarter", 0.25), ("unity", 1.0), ("double", 2.0))]
+    for ratio, error in errors.items():
+        lines.append(f"{ratio} {OFFSET + SLOPE * np.log(ratio * (1 + error)):.9f}")
+    (path / "wide.txt").write_text("\n".join(lines) + "\n")
+
+
+@pytest.mark.parametrize("low, high", [(-0.02, 0.05), (-0.05, 0.02)])
+def test_wide_worst_of_both_ends(tmp_path, capsys, low, high):
+    wide_file(tmp_path, {0.016: low, 1.0: 0.0, 16.0: high})
+    post.wide(tmp_path)
+    found = figures(capsys)
+    assert found["error_2n_pct"] == pytest.approx(100 * low, rel=1e-4)
+    assert found["error_2000n_pct"] == pytest.approx(100 * high, rel=1e-4)
+    assert found["error_pct"] == pytest.approx(5.0, rel=1e-4)
+    assert found["slope_mv"] == pytest.approx(1e3 * SLOPE, rel=1e-6)
+
+
+def test_wide_missing_test_reading_fails(tmp_path):
+    (tmp_path / "wide.txt").write_text("quarter -0.3\nunity 0.01\n0.016 -1.1\n16 0.8\n")
+    with pytest.raises(ValueError, match="double"):
+        post.wide(tmp_path)
+
+
 def loop_files(path, stem, kind, gain, pole_hz, second_pole_hz):
     frequency = np.logspace(0, 7, 281)
     s = 2j * np.pi * frequency
