@@ -4,7 +4,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists rtl gds layout-png test function plots conformance-mismatch crossings layout-rules function-mismatch gain-startup
+.PHONY: all netlists rtl gds layout-png test function plots conformance-mismatch crossings layout-rules function-mismatch gain-startup flow
 all: netlists rtl gds
 
 netlists: $(NETLISTS)
@@ -51,6 +51,10 @@ test: all
 # own measure of LU.b and of the space beside wide metal; the gds comes from `make gds`
 layout-rules: build/gds/logstage.gds
 	python3 layout/rules.py $< logstage
+
+# the sequencer through the kit's OpenROAD flow, as bench flow runs it
+flow:
+	bash flow/run.sh build/flow
 
 # the whole front end at the typical corner, with its transfer
 function: all

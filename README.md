@@ -68,8 +68,15 @@ worst corner is given.
 | sequencer testbench, failed checks | 0 | 0 | Icarus | sequencer |
 | sequencer outputs unknown after reset | 0 | 0 | Icarus | sequencer |
 | model agreement, tracking (stretch) | 0.5 mV, 3 % | not built | | |
-| sequencer route and slack at slow and fast | 0 violations, 0 ns | not built | | |
+| sequencer, violations left after routing | 0 | 0 | | flow |
+| sequencer setup slack, 1 MHz clock, 5 % derate | at least 0 ns | 798.862 ns | slow | flow |
+| sequencer hold slack, 1 MHz clock, 5 % derate | at least 0 ns | 0.141 ns | fast | flow |
 | conformance from 2 nA to 2 uA (stretch) | 1 % | not built | | |
+
+The three rows of the sequencer come from `signoff sim
+signoff/eldlogratio.toml flow --corner tt`, which runs bench flow alone. Its
+slow and fast corners are those of the kit's flow (Liberty at 1.08 V and
+125 C, and at 1.32 V and −40 C), not the analog ones.
 
 Rows conformance_mismatch and lost_current are the project's own. The
 drawn log stage has a configuration of its own, `signoff/logstage.toml`,
@@ -100,13 +107,15 @@ On a fresh machine, from the project's root:
 |---|---|
 | `make function` | the main job: the whole front end at the typical corner, printing the tester fit and the ratio error at each Iy step |
 | `make test` | the tests: the unit tests (pytest), the own check of LU.b and wide-metal spacing on the drawn log stage, then `signoff run` on every configuration in `signoff/` |
+| `make flow` | the sequencer through the kit's OpenROAD flow into `build/flow/`, printing the violations left after routing and the worst slacks at slow and fast |
 | `make gds`, `make layout-png` | the log stage's GDS from its Magic script into `build/gds/`, and its picture in `doc/` |
 | `make crossings`, `make conformance-mismatch`, `make function-mismatch`, `make gain-startup` | runs outside CI whose results are recorded in the datasheet |
 
 `bash .ci/run` installs what the tests use and runs `make test`. The tools
 that no package provides must be on the path: ngspice 45, xschem, Icarus
-Verilog 13, Magic, Netgen, KLayout and signoff, with the IHP SG13G2 PDK
-under `$PDK_ROOT`. The Python packages (numpy, scipy, pytest, klayout, and
+Verilog 13, Magic, Netgen, KLayout, OpenROAD, Yosys 0.69 and signoff, with
+the IHP SG13G2 PDK under `$PDK_ROOT` and the OpenROAD flow scripts under
+`$FLOW_HOME`. The Python packages (numpy, scipy, pytest, klayout, and
 matplotlib for `make plots`) come from PyPI, as named in
 `requirements.txt`, and every one is served.
 
@@ -119,6 +128,7 @@ matplotlib for `make plots`) come from PyPI, as named in
 | `layout/` | the Magic script of the log stage and the own check of LU.b and wide-metal spacing |
 | `crossings/` | the configuration that adds the crossings of passives against transistors, outside CI |
 | `rtl/` | the sequencer and its d_cosim wrapper |
+| `flow/` | the sequencer's configuration, constraints and run script for the kit's OpenROAD flow |
 | `benches/` | ngspice decks of every bench, and the sequencer testbench |
 | `eldlogratio/` | the bench tester and the measurements that the benches call |
 | `tests/` | unit tests, with their inputs in `tests/cases/` |

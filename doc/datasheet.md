@@ -73,6 +73,29 @@ test_en must go low before another run. A test_en already high when reset is
 released starts nothing until it has gone low. The tester reads the three
 settled outputs at the end of each hold.
 
+The sequencer is synthesised, placed and routed by the kit's stock OpenROAD
+flow (platform ihp-sg13g2) from `flow/config.mk`, with `flow/constraint.sdc`
+as its constraints. The clock is constrained to 1 MHz with a derate of 5 %,
+early and late, on cells and nets. rst_n and test_en are asynchronous to
+clk, so their paths are checked for setup and recovery against an input
+delay of 200 ns, but not for hold or removal. The outputs have an output
+delay of 200 ns and a load of 10 fF. The flow repairs and times the slow
+(1.08 V, 125 C) and fast (1.32 V, −40 C) Liberty corners together, with a
+hold margin of 0.1 ns. Bench flow gave these figures:
+
+| Quantity | Value |
+|---|---|
+| cells after synthesis | 71 |
+| standard cells after routing, fill cells aside | 87 |
+| die (um) | 141.12 by 147.42 |
+| core, inside the power ring (um) | 100.8 by 102.06 |
+| violations left after detailed routing | 0 |
+| worst setup slack, slow and fast (ns) | 798.862, 799.448 |
+| worst hold slack, slow and fast (ns) | 0.422, 0.141 |
+
+The die is much larger than the cells need, because the kit's power ring
+wants a core of at least 100 um with about 20 um around it.
+
 ## Characteristics
 
 All figures in this table come from one run of `signoff run
@@ -258,6 +281,6 @@ design failures).
 
 ## Not covered yet
 
-The model of errors and noise, the sequencer's OpenROAD flow, the
-wide-range bench and the planted fault of the model are not built.
+The model of errors and noise, the wide-range bench and the planted fault
+of the model are not built.
 `signoff/pending` lists each with its reason.
