@@ -37,6 +37,9 @@ build/xschem/%.spice: cells/%.sch
 		-o $(@D) -N $(@F) $<
 	@grep -q '^\.subckt $*' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
 
+# the log stage's netlist carries copies of its leaves
+build/xschem/logstage.spice: cells/logota.sch cells/logcmfb.sch cells/transdiodes.sch $(wildcard cells/*.sym)
+
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 # unit tests, the own layout rules, then every sign-off configuration

@@ -19,9 +19,9 @@ from dataclasses import dataclass
 import math
 
 import numpy as np
-from scipy import integrate, optimize
+from scipy import optimize
 
-from . import tester
+from . import spectra, tester
 
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
@@ -182,17 +182,8 @@ class Noise:
         return self.diodes + self.ota + self.gain
 
     def ratio_pct(self, density, slope):
-        rms = math.sqrt(integrate.trapezoid(*band(self.frequency, density)))
+        rms = spectra.integrated_rms(self.frequency, np.sqrt(density), *NOISE_BAND_HZ)
         return tester.ratio_noise_pct(rms, slope)
-
-
-def band(frequency, density):
-    low, high = NOISE_BAND_HZ
-    frequency = np.asarray(frequency, dtype=float)
-    if frequency[0] > low * 1.0001 or frequency[-1] < high * 0.9999:
-        raise ValueError(f"noise data from {frequency[0]:.3g} Hz to {frequency[-1]:.3g} Hz misses the band")
-    inside = (frequency >= low * 0.9999) & (frequency <= high * 1.0001)
-    return np.asarray(density)[inside], frequency[inside]
 
 
 def noise(frequency, current, diode, diode_density, ota_density, gain_density, response):

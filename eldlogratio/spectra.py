@@ -24,14 +24,21 @@ def bandwidth(frequency, response):
 
 
 def integrated_rms(frequency, density, low, high):
-    """rms of a noise density (per root hertz) over low to high."""
+    """rms of a noise density (per root hertz) over low to high.
+
+    The band's edges rarely fall on the analysis grid, so the density is
+    interpolated there on log-log axes and the band is integrated whole.
+    """
     frequency = np.asarray(frequency, dtype=float)
     density = np.abs(np.asarray(density, dtype=float))
     if frequency.shape != density.shape or frequency.size < 2:
         raise ValueError("frequency and density must be arrays of one length")
     if frequency[0] > low * 1.0001 or frequency[-1] < high * 0.9999:
         raise ValueError(f"data from {frequency[0]:.3g} to {frequency[-1]:.3g} Hz does not span {low} to {high} Hz")
-    band = (frequency >= low * 0.9999) & (frequency <= high * 1.0001)
-    if np.count_nonzero(band) < 2:
-        raise ValueError("fewer than two points in the band")
-    return float(np.sqrt(integrate.trapezoid(density[band] ** 2, frequency[band])))
+    if not np.all(density > 0):
+        raise ValueError("noise density must be positive")
+    inside = (frequency > low) & (frequency < high)
+    edges = np.exp(np.interp(np.log([low, high]), np.log(frequency), np.log(density)))
+    band = np.concatenate([[low], frequency[inside], [high]])
+    power = np.concatenate([[edges[0]], density[inside], [edges[1]]]) ** 2
+    return float(np.sqrt(integrate.trapezoid(power, band)))

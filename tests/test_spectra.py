@@ -34,6 +34,15 @@ def test_flicker_noise_integrates_to_its_log():
     assert rms == pytest.approx(1e-6 * np.sqrt(np.log(100)), rel=2e-3)
 
 
+def test_band_edges_off_the_grid():
+    # ngspice's grid from 5 Hz at 20 points a decade misses both edges
+    grid = 5 * 10 ** (np.arange(0, 53) / 20)
+    rms = spectra.integrated_rms(grid, 1e-6 / np.sqrt(grid), 10, 1e3)
+    assert rms == pytest.approx(1e-6 * np.sqrt(np.log(100)), rel=2e-3)
+    rms = spectra.integrated_rms(grid, np.full(grid.shape, 10e-9), 10, 1e3)
+    assert rms == pytest.approx(10e-9 * np.sqrt(990), rel=1e-6)
+
+
 def test_band_not_covered_fails():
     with pytest.raises(ValueError):
         spectra.integrated_rms(FREQUENCY[120:], np.full(FREQUENCY[120:].shape, 1e-9), 10, 1e3)
