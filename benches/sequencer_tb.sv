@@ -64,6 +64,53 @@ module sequencer_tb;
     end
   end
 
+  // reference model of the sequence, stepped on the same clock
+  int model_step = 0;  // 0 idle, then quarter, unity, double, recover
+  int model_held = 0;
+  logic [1:0] model_seen = 2'b11;
+  logic model_previous = 1'b1;
+  logic model_armed = 1'b0;
+
+  always @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      model_step = 0;
+      model_held = 0;
+      model_seen = 2'b11;
+      model_previous = 1'b1;
+      model_armed = 1'b0;
+    end else begin
+      if (model_step == 0) begin
+        if (model_armed && model_seen[1] && !model_previous) begin
+          model_step = 1;
+          model_held = 0;
+          model_armed = 1'b0;
+        end else if (!model_seen[1]) begin
+          model_armed = 1'b1;
+        end
+      end else begin
+        model_held++;
+        if (model_held == HOLD) begin
+          model_step = (model_step + 1) % 5;
+          model_held = 0;
+        end
+      end
+      model_previous = model_seen[1];
+      model_seen = {model_seen[0], test_en};
+    end
+  end
+
+  function automatic logic [4:0] model_outputs(input int step);
+    return {step >= 1 && step <= 3, step == 1, step == 2, step == 3, step == 0};
+  endfunction
+
+  always @(negedge clk) begin
+    if (reset_seen && !unknown({test, enable_quarter, enable_unity, enable_double, ready})) begin
+      if ({test, enable_quarter, enable_unity, enable_double, ready} !== model_outputs(model_step))
+        fail($sformatf("outputs %b, reference model %b",
+                       {test, enable_quarter, enable_unity, enable_double, ready}, model_outputs(model_step)));
+    end
+  end
+
   // one run: each ratio for HOLD cycles in order, then HOLD cycles of recovery
   int phase_cycles[4];
   logic [3:0] phase_now, phase_last;

@@ -270,3 +270,115 @@ still slewing, with the outputs near 0 V. The configuration now sets
 ``optran 1 1 1 1u 10m 2m``, so that a fallback transient runs long enough
 to settle. It changes nothing where the operating point converges, and
 conformance at slow reads 0.38 % with it.
+
+Model slope high against the transistors
+----------------------------------------
+
+The first model of the log transfer read 0.26 mV of disagreement at fast
+with the log stage extracted (0.30 mV with its schematic), its slope 0.35 %
+to 0.45 % above the transistors'. The transdiode block run matched the
+devices in the loop within 0.05 mV at equal channel current, so the
+difference lay in the OTA. Its open-loop gain had been read with the
+outputs unloaded, 69 dB at fast. In the front end the OTA's outputs carry
+the gain stage's input gates and the transdiode gates, whose gate currents
+at the OTA's output resistance of some gigaohms bring the gain down to
+46 dB, so the inputs stood 0.32 mV apart at Iy = 20 nA. The OTA's block run
+now carries both loads, and its gain is read from a small-signal run at
+0.01 Hz, because a DC sweep of the open-loop OTA ran the gain stage into
+its rails at typical and 0 C and stopped with "timestep too small". The
+model then agrees within 0.060, 0.059 and 0.067 mV at tt, slow and fast.
+
+Noise band cut short at both edges
+----------------------------------
+
+The noise decks analyse from 5 Hz at 20 points a decade, a grid on which
+neither 10 Hz nor 1 kHz falls. The integration took only the points inside
+the band, so it began at 11.2 Hz and ended at 944 Hz and read low. The
+density is now interpolated at both edges on log-log axes and the whole
+band is integrated, with a test on exactly that grid. Row noise at slow
+went from 0.0770 % to 0.0776 %.
+
+Transdiode sweep short at fast
+------------------------------
+
+The model's transdiode run first swept the source-gate voltage from 50 mV
+upwards. At fast and 70 C the transdiode carries 26 nA at 50 mV, so the
+fit range from 8 nA was not covered and the bench stopped, as it should.
+The sweep now starts at −150 mV.
+
+Stale log-stage netlist after a leaf changed
+--------------------------------------------
+
+The netlist of the log stage's schematic holds copies of its three leaves,
+but its make rule depended on logstage.sch alone. After a change to
+transdiodes.sch a run with ``--schematic`` kept simulating the old
+transdiodes. The rule now depends on the leaves and the symbols as well.
+CI builds from a clean tree and was not affected.
+
+OpenROAD flow on the sequencer
+------------------------------
+
+The flow's final metrics hold only the worst setup and hold slack over both
+corners, so the slow and fast figures could not be read from them. A final
+report hook of the project's own (``flow/corner_slack.tcl``) records the
+worst slack of each corner as metrics, and the report reader checks that the
+worse of the two equals the flow's overall figure.
+
+A core of 20 um to 120 um was moved onto the site and row grid (IFP-0028),
+which left it 94.5 um high, under the 100 um that the power ring needs. The
+core's edges are now given on that grid (100.8 um by 102.06 um) and the die
+is enlarged to keep 20 um around it.
+
+``flow/run.sh`` first created its work folder before checking that the
+folder was allowed, so a refused path inside the source tree was left
+behind empty. The path is now resolved and checked before anything is
+made.
+
+Conformance from 2 nA to 2 uA
+-----------------------------
+
+Bench wide reads the ratio error after the tester fit at the log-stage
+output at typical. With the transdiodes as built and the log stage
+extracted it gives 5.1 % at 2 uA and −2.1 % at 2 nA, against 1 % for the
+stretch row conformance_wide. The top end is the slope of the transdiode
+rising with inversion level, so it wants a larger W/L. The bottom end is
+mostly the current lost from the input, 0.029 nA at typical (bench lost:
+0.017 nA through the test path, 0.006 nA of transdiode gate current,
+0.006 nA of well junction and 0.001 nA of drain junction), which alone
+reads about −1.4 % at 2 nA. The rest, about −0.7 %, was not split
+further. Even with no loss through the test path the bottom end would stay
+near −1.3 % by this estimate, and the transdiode's own share of the loss
+grows with its area. Four sizes were run with the log stage from its
+schematic leaves (``signoff sim`` of bench wide at tt with
+``--schematic``, the transdiode halves changed in a copy):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Transdiode (whole)
+     - Error at 2 nA
+     - Error at 2 uA
+     - Worst
+   * - 100 um by 1 um (built)
+     - −2.16 %
+     - 5.10 %
+     - 5.10 %
+   * - 100 um by 0.5 um
+     - −2.72 %
+     - 1.40 %
+     - 2.72 %
+   * - 200 um by 0.5 um
+     - −2.94 %
+     - −0.09 %
+     - 2.94 %
+   * - 50 um by 1 um
+     - −1.18 %
+     - 11.7 %
+     - 11.7 %
+
+None of the four sizes meets both ends. A W/L that flattens the top end
+adds area and loss at the bottom, and the shorter devices lose more at the
+bottom as well. The two shorter sizes were run on bench wide alone, and the
+75 um by 0.25 um device of the trade above missed the noise row at slow. The
+transdiodes stay at 100 um by 1 um, and the row stays unmet in
+``signoff/pending`` with the built figure and the best one.

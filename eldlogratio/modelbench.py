@@ -227,6 +227,9 @@ def main():
     # the model's own conformance after a fit at the corner
     fitted = tester.fit(front.test_readings(test_currents[corner_temp]))
     errors = model.ratio_errors_pct(front, fitted, SWEEP_A, REFERENCE_A, corner_temp, corner_temp)
+    np.savetxt(folders[corner_temp] / "model_transfer.txt",
+               np.column_stack([SWEEP_A, front.output(SWEEP_A, REFERENCE_A), errors]),
+               header="iy_a v_out error_pct", comments="")
     emit("fit_error_pct", abs(tester.worst(errors)))
 
     # tracking after a fit at 27 C
@@ -236,6 +239,7 @@ def main():
     # noise at 20 nA
     noise = noise_at(runner, folders[corner_temp], front, levels[corner_temp])
     slope = float(log.diode.slope(NOISE_CURRENT_A))
+    emit("noise_slope_mv", 1e3 * slope)
     emit("noise_pct", noise.ratio_pct(noise.total, slope))
     emit("diode_noise_pct", noise.ratio_pct(noise.diodes, slope))
     emit("ota_noise_pct", noise.ratio_pct(noise.ota, slope))

@@ -43,8 +43,9 @@ signoff/eldlogratio.toml`, at the typical (tt, 1.2 V, 27 C), slow (ss,
 passives) corners, with the log stage drawn and extracted (capacitance only)
 and the other blocks as schematics. The stability and lost-current benches
 break loops and probe devices inside the log stage, so they use its
-schematic leaves. Mismatch rows use 30 fixed-seed samples at typical. The
-worst corner is given.
+schematic leaves. The model's figures come from its block runs at each
+corner (bench model). Mismatch rows use 30 fixed-seed samples at typical.
+The worst corner is given.
 
 | Row | Limit | Worst | Where | Bench |
 |---|---|---|---|---|
@@ -58,7 +59,7 @@ worst corner is given.
 | phase margin, gain-stage loop, with and without signal | at least 50 deg | 61.9 deg | fast | stability |
 | phase margin, gain-stage CMFB loop, with and without signal | at least 50 deg | 64.0 deg | fast | stability |
 | -3 dB bandwidth at Iy = Ix = 20 nA | at least 2 kHz | 3.88 kHz | slow | response |
-| rms ratio noise from .noise, 10 Hz to 1 kHz, 20 nA (an estimate) | at most 0.08 % | 0.077 % | slow | noise |
+| rms ratio noise from .noise, 10 Hz to 1 kHz, 20 nA (an estimate) | at most 0.08 % | 0.078 % | slow | noise |
 | test ratio 1/4, sigma of its error | at most 1 % | 0.22 % | tt, 30 samples | ratios |
 | test ratio 1, sigma of its error | at most 1 % | 0.15 % | tt, 30 samples | ratios |
 | test ratio 2, sigma of its error | at most 1 % | 0.12 % | tt, 30 samples | ratios |
@@ -67,19 +68,23 @@ worst corner is given.
 | lost_current: current that leaves an input other than through its transdiode, 20 nA (schematic leaves) | at most 0.15 nA | 0.128 nA | fast | lost |
 | sequencer testbench, failed checks | 0 | 0 | Icarus | sequencer |
 | sequencer outputs unknown after reset | 0 | 0 | Icarus | sequencer |
-| model agreement, tracking (stretch) | 0.5 mV, 3 % | not built | | |
+| model: the model against the transistors on the log transfer, at the log-stage output | at most 0.5 mV | 0.067 mV | fast | model |
+| model_noise: the model's rms ratio noise, 10 Hz to 1 kHz, 20 nA | at most 0.08 % | 0.078 % | slow | model |
+| tracking (stretch): ratio error over 0 C to 70 C after a 27 C fit with PTAT slope, model | at most 3 % | 1.56 % | tt | model |
 | sequencer, violations left after routing | 0 | 0 | | flow |
-| sequencer setup slack, 1 MHz clock, 5 % derate | at least 0 ns | 798.862 ns | slow | flow |
-| sequencer hold slack, 1 MHz clock, 5 % derate | at least 0 ns | 0.141 ns | fast | flow |
-| conformance from 2 nA to 2 uA (stretch) | 1 % | not built | | |
+| sequencer setup slack, 1 MHz clock, 5 % derate | at least 0 ns | 798.86 ns | slow | flow |
+| sequencer hold slack, 1 MHz clock, 5 % derate | at least 0 ns | 0.14 ns | fast | flow |
+| conformance_wide (stretch): ratio error after the fit, 2 nA to 2 uA, at the log-stage output | at most 1 % | 5.11 %, unmet | tt | wide |
 
-The three rows of the sequencer come from `signoff sim
-signoff/eldlogratio.toml flow --corner tt`, which runs bench flow alone. Its
-slow and fast corners are those of the kit's flow (Liberty at 1.08 V and
-125 C, and at 1.32 V and −40 C), not the analog ones.
+The slow and fast corners of the sequencer rows are those of the kit's flow
+(Liberty at 1.08 V and 125 C, and at 1.32 V and −40 C), not the analog
+ones. The stretch row conformance_wide is not met and stands in
+`signoff/pending`. The trade behind it is in the design failures.
 
-Rows conformance_mismatch and lost_current are the project's own. The
-drawn log stage has a configuration of its own, `signoff/logstage.toml`,
+Rows conformance_mismatch, lost_current and model_noise are the project's
+own. With every binding row met, `signoff run signoff/eldlogratio.toml`
+ends in SIGNOFF PASS, since a stretch row gates nothing. The drawn log
+stage has a configuration of its own, `signoff/logstage.toml`,
 which passes the kit's DRC deck, LVS, extraction and its row (the -3 dB
 bandwidth of the log stage alone, 3.35 kHz at fast, at least 2 kHz), with
 the verdict SIGNOFF PASS.
@@ -95,9 +100,8 @@ The datasheet is in [doc/datasheet.md](doc/datasheet.md).
 The project needs the sign-off command `signoff`, which is installed on the
 design machines. It runs every bench at every corner, holds each figure to
 the specification's limits, and compares the locked limits. Only a last line
-of SIGNOFF PASS is signed off. Until every row of the specification is built
-and met, the verdict is SIGNOFF OPEN, and `signoff/pending` lists each row
-or part that is open, with its figure and reason.
+of SIGNOFF PASS is signed off. A row or part that is open stands in
+`signoff/pending` with its figure and reason, and CI prints that list.
 
 ## Commands
 
@@ -109,6 +113,7 @@ On a fresh machine, from the project's root:
 | `make test` | the tests: the unit tests (pytest), the own check of LU.b and wide-metal spacing on the drawn log stage, then `signoff run` on every configuration in `signoff/` |
 | `make flow` | the sequencer through the kit's OpenROAD flow into `build/flow/`, printing the violations left after routing and the worst slacks at slow and fast |
 | `make gds`, `make layout-png` | the log stage's GDS from its Magic script into `build/gds/`, and its picture in `doc/` |
+| `make plots` | the datasheet's curves from the last whole `signoff run` |
 | `make crossings`, `make conformance-mismatch`, `make function-mismatch`, `make gain-startup` | runs outside CI whose results are recorded in the datasheet |
 
 `bash .ci/run` installs what the tests use and runs `make test`. The tools
@@ -129,8 +134,8 @@ matplotlib for `make plots`) come from PyPI, as named in
 | `crossings/` | the configuration that adds the crossings of passives against transistors, outside CI |
 | `rtl/` | the sequencer and its d_cosim wrapper |
 | `flow/` | the sequencer's configuration, constraints and run script for the kit's OpenROAD flow |
-| `benches/` | ngspice decks of every bench, and the sequencer testbench |
-| `eldlogratio/` | the bench tester and the measurements that the benches call |
+| `benches/` | ngspice decks of every bench, the model's block decks in `benches/model/`, and the sequencer testbench |
+| `eldlogratio/` | the bench tester, the measurements that the benches call, the model of errors and noise with its block runs, and the flow report reader |
 | `tests/` | unit tests, with their inputs in `tests/cases/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | datasheet, design review, design failures and the datasheet's plots |

@@ -1,13 +1,37 @@
 # eldlogratio datasheet
 
-eldlogratio turns two photodiode currents into a differential voltage
-proportional to ln(Iy/Ix). The reference channel Ix is nominally 125 nA and
-the signal channel Iy spans 20 nA to 400 nA. It is built from sg13_lv
-devices of IHP SG13G2 and runs from 1.08 V to 1.32 V over 0 C to 70 C.
+eldlogratio is a dual-input log-ratio photocurrent front end for
+photometry. It turns two photodiode currents into a differential voltage
+proportional to ln(Iy/Ix), within 1 % in ratio from 20 nA to 400 nA against
+a 125 nA reference after a three-point tester fit. It is built from sg13_lv
+devices of IHP SG13G2 and runs from 1.08 V to 1.32 V over 0 C to 70 C. A
+production test path with a SystemVerilog sequencer forces known ratios so
+that a tester can fit offset and slope.
 
-The log stage is drawn and extracted (capacitance only). The other blocks
-are simulated from their schematics. Each table names the run that made its
-figures and says which netlist the log stage was.
+```
+ VDD        VDD
+  |          |
+ PDx        PDy            photodiodes, current and 10 pF each
+  |pdx       |pdy
++-+----------+--------------------------+   test, enable_quarter, enable_unity,
+|  testpath  input mux, PMOS ratio array|<-- enable_double, from the sequencer
++-+inx-------+iny-----------------------+
+  |          |
++-+----------+--------------------------+
+|  logstage  folded-cascode OTA, CMFB,  |<-- vcm, 100 nA
+|            transdiodes MX and MY      |
++-+logp------+logn----------------------+
+  |          |
++-+----------+--------------------------+
+|  gainstage two-stage Miller amplifier,|<-- vcm, 1 uA
+|            gain 8, CMFB               |
++-+outp------+outn----------------------+
+  |          |
+  ADC, 2 pF each side
+
+bias: 1 uA in, plain mirrors out, vcm = 0.45·VDD divider
+sequencer: clk, rst_n and test_en in, test, enables and ready out
+```
 
 ## Operation
 
@@ -20,9 +44,9 @@ sets the output common mode to vcm, so
     V(logp) − V(logn) = n·V_T·ln(Iy/Ix)
 
 and the transdiodes' specific current cancels. The gain stage multiplies
-this by the divider ratio of eight, less a little for its finite loop gain, and
-drives the ADC at vcm = 0.45·VDD. The tester's fit removes the offset and
-the slope, so neither n nor the gain needs to be exact.
+this by the divider ratio of eight, less a little for its finite loop gain,
+and drives the ADC at vcm = 0.45·VDD. The tester's fit removes the offset
+and the slope, so neither n nor the gain needs to be exact.
 
 Each transdiode is 100 um by 1 um, in two halves. That W/L keeps the
 curvature of moderate inversion at 400 nA inside the ratio budget, and the
@@ -34,24 +58,26 @@ stays near the input level. A PMOS mirror array takes 125 nA from the bias
 block into a diode of four units and drives four units into inx and one,
 four or eight units into iny.
 
-## Ports of frontend
+## Pins
 
-| Port | Direction | Function |
+### frontend
+
+| Pin | Direction | Function |
 |---|---|---|
 | pdx, pdy | in | photodiode anodes, Ix and Iy flow in |
 | logp, logn | out | log-stage outputs, gates only |
 | outp, outn | out | to the ADC, 2 pF each side |
 | iref | in | 1 uA reference current into the bias block |
-| test | in | 1 selects test mode, from the sequencer |
-| enable_quarter, enable_unity, enable_double | in | ratio select, one-hot while test is 1, from the sequencer |
+| test | in | 1 selects test mode |
+| enable_quarter, enable_unity, enable_double | in | ratio select, one-hot while test is 1 |
 | vdd, vss | supply | 1.08 V to 1.32 V |
 
 The four logic inputs drive the switches through kit standard cells
 (sg13g2_buf_1 and sg13g2_inv_1) inside frontend.
 
-## Sequencer
+### sequencer
 
-| Port | Direction | Function |
+| Pin | Direction | Function |
 |---|---|---|
 | clk | in | 32.768 kHz at most |
 | rst_n | in | asynchronous reset, active low |
@@ -59,19 +85,200 @@ The four logic inputs drive the switches through kit standard cells
 | test, enable_quarter, enable_unity, enable_double | out | to frontend |
 | ready | out | high in idle, low from the start of a run until the inputs have recovered |
 
-The highest operating clock is 32.768 kHz. Each state holds for 32 clock
-cycles (0.98 ms at 32.768 kHz), which the log loop needs to settle at the
-test currents. The timing constraint of 1 MHz is margin for the logic only,
-and a faster clock shortens the holds below what the analog path needs.
+## Operating conditions
 
-A run steps through the ratios 1/4, 1 and 2, then clears test and holds
-ready low for one more hold period while the input nodes settle. test_en is
-synchronised by two flip-flops. A rising edge of test_en, seen in idle after
-test_en has been low, starts exactly one run. Changes of test_en during a
-run are ignored, a level held high after a run starts no second one, and
-test_en must go low before another run. A test_en already high when reset is
-released starts nothing until it has gone low. The tester reads the three
-settled outputs at the end of each hold.
+| Quantity | Least | Nominal | Greatest | Unit |
+|---|---|---|---|---|
+| supply vdd | 1.08 | 1.2 | 1.32 | V |
+| temperature | 0 | 27 | 70 | C |
+| reference photocurrent Ix | | 125 | | nA |
+| signal photocurrent Iy, specified range | 20 | | 400 | nA |
+| photodiode capacitance, each input | | 10 | | pF |
+| reference current iref | | 1 | | uA |
+| ADC load, each output | | 2 | | pF |
+| sequencer clock clk | | 32.768 | 32.768 | kHz |
+
+## Electrical characteristics
+
+Least and greatest are taken over the three corners: typical (tt, 1.2 V,
+27 C), slow (ss, 1.08 V, 0 C, worst-case passives) and fast (ff, 1.32 V,
+70 C, best-case passives). Typical is the tt corner. Ix is 125 nA unless
+stated. Every figure comes from one run of `signoff run
+signoff/eldlogratio.toml`, named by its bench. The source column says what
+the figure was simulated on:
+
+- extracted: the log stage from its drawn layout, extracted with capacitance only, and the other blocks from their schematics.
+- leaves: the log stage from its schematic leaves (logota, logcmfb, transdiodes), because the bench breaks a loop or probes a device inside it.
+- model: the model of errors and noise, from block runs made by bench model at the same corner.
+
+| Quantity | Conditions | Least | Typical | Greatest | Unit | Source | Bench |
+|---|---|---|---|---|---|---|---|
+| slope at outp − outn, from the tester fit | | 225.2 | 249.4 | 287.5 | mV/neper | extracted | function |
+| offset at outp − outn, from the tester fit | no mismatch | −0.08 | 0.10 | 0.21 | mV | extracted | function |
+| ratio error after the fit, whole circuit with sequencer | Iy 20 to 400 nA | 0.27 | 0.27 | 0.37 | % | extracted | function |
+| ratio error after the fit, DC transfer | Iy 20 to 400 nA | 0.29 | 0.29 | 0.39 | % | extracted | conformance |
+| ratio error after the fit, model | Iy 20 to 400 nA | 0.22 | 0.28 | 0.39 | % | model | model |
+| model against transistors, log-stage output | Iy 20 to 400 nA | 0.059 | 0.060 | 0.067 | mV | model, extracted | model |
+| ratio error over 0 C to 70 C after a 27 C correction | PTAT slope scaling | 1.38 | 1.56 | 1.56 | % | model | model |
+| ratio error after the fit, 2 nA to 2 uA (stretch, unmet) | log-stage output | | 5.11 | | % | extracted | wide |
+| settling after test mode, within 0.1 % of ratio | Iy = 20 nA | 288 | 301 | 315 | us | extracted | function |
+| lowest level of outp and outn after test mode | Iy 20 to 400 nA | 0.277 | 0.307 | 0.329 | V | extracted | function |
+| highest level of outp and outn after test mode | Iy 20 to 400 nA | 0.689 | 0.765 | 0.857 | V | extracted | function |
+| −3 dB bandwidth | Iy = Ix = 20 nA | 3.88 | 3.99 | 3.99 | kHz | extracted | response |
+| rms ratio noise, 10 Hz to 1 kHz, from .noise (an estimate) | Iy = Ix = 20 nA | 0.068 | 0.073 | 0.078 | % | extracted | noise |
+| rms ratio noise, 10 Hz to 1 kHz, model | Iy = Ix = 20 nA | 0.068 | 0.073 | 0.078 | % | model | model |
+| rms ratio noise of the photocurrents' own shot noise | Iy = Ix = 20 nA | 0.0177 | 0.0177 | 0.0177 | % | model | model |
+| phase margin, log loop | Iy = Ix, 20 to 400 nA | 71.6 | 73.3 | 89.1 | deg | leaves | stability |
+| phase margin, log-stage CMFB | Iy = Ix, 20 to 400 nA | 88.1 | 88.1 | 88.4 | deg | leaves | stability |
+| phase margin, gain loop | no signal, Iy 20 nA and 400 nA | 61.9 | 66.0 | 69.7 | deg | leaves | stability |
+| phase margin, gain-stage CMFB | no signal, Iy 20 nA and 400 nA | 64.0 | 70.7 | 75.2 | deg | leaves | stability |
+| current lost from an input | Iy = Ix = 20 nA | 0.014 | 0.029 | 0.128 | nA | leaves | lost |
+| leakage of the test path into an input | test mode off, 70 C | 0.015 | 0.016 | 0.016 | nA | extracted | leakage |
+| supply power | 1.2 V, test mode off | | 13.4 | | uW | extracted | power |
+
+The typical phase margin is the worst over the currents at tt. The lowest
+and highest output levels are read from the end of the test sequence to the
+end of the run.
+
+The mismatch rows run 30 fixed-seed samples at typical in the same run.
+
+| Quantity | sigma | Unit | Source | Bench |
+|---|---|---|---|---|
+| offset at the log-stage output, Iy = Ix = 125 nA | 1.22 | mV | extracted | offset |
+| error of the test ratio 1/4 | 0.22 | % | extracted | ratios |
+| error of the test ratio 1 | 0.15 | % | extracted | ratios |
+| error of the test ratio 2 | 0.12 | % | extracted | ratios |
+
+Row conformance_mismatch holds every one of 30 fixed-seed samples of the
+conformance bench at typical within 1 %. The worst is 0.61 %.
+
+The noise bench integrates the .noise density at the gain-stage output and
+divides it by the slope there, so it holds the gain stage's noise too.
+ngspice's devices are silent in transient, so this is an estimate. The
+photocurrent's own shot noise is left out of both noise figures and given
+apart.
+
+## Test mode and sequencer timing
+
+A rising edge of test_en, seen in idle after test_en has been low, starts
+one run. test_en is synchronised by two flip-flops, so the run begins two
+to three clock cycles after the edge. The run steps through four states of
+32 clock cycles each (0.98 ms at 32.768 kHz):
+
+| State | test | Enabled ratio Iy/Ix | ready | Length (cycles) |
+|---|---|---|---|---|
+| quarter | 1 | 1/4 | 0 | 32 |
+| unity | 1 | 1 | 0 | 32 |
+| double | 1 | 2 | 0 | 32 |
+| recover | 0 | none, photodiodes reconnected | 0 | 32 |
+| idle | 0 | none | 1 | |
+
+The tester reads the settled output at the end of each of the three test
+states. In bench function, test_en rises at 0.40 ms and ready returns high
+at 4.37 ms at every corner. Changes of test_en during a run are ignored, a
+level held high after a run starts no second one, and a test_en already
+high when reset is released starts nothing until it has gone low.
+
+The highest operating clock is 32.768 kHz. The holds are a count of clock
+cycles, and the log loop needs the whole 0.98 ms to settle at the test
+currents, so a faster clock shortens the holds below what the analog path
+needs. The 1 MHz timing constraint of the flow is margin for the logic
+only.
+
+## Tester fit and temperature correction
+
+In each test state the tester reads the output V_q, V_u and V_d at
+Iy/Ix = 1/4, 1 and 2, and fits a line by least squares:
+
+    V = V_off + S·ln(Iy/Ix)
+
+In normal operation it reports
+
+    Iy/Ix = exp((V − V_off)/S)
+
+The fit is made at one temperature T_fit. Its slope is n·V_T times the gain
+of the gain stage, and V_T = k·T/q is proportional to absolute temperature,
+so a reading at another temperature T uses the slope scaled PTAT:
+
+    S(T) = S(T_fit)·(T + 273.15)/(T_fit + 273.15)
+    Iy/Ix = exp((V − V_off)/S(T))
+
+The offset is kept as fitted. The model's stretch figure applies exactly
+this correction from a fit at 27 C to the front end at 0 C and 70 C.
+
+## Model of errors and noise
+
+`eldlogratio/model.py` holds the model, and bench model
+(`eldlogratio/modelbench.py`) makes its block runs through the corner's
+header and netlist and compares it with the transistors. The log stage is
+
+    V_log = (V_sg(Iy − L_y) − V_sg(Ix − L_x) + V_os)·A/(1 + A)
+    V_sg(I) = V_0 + 2·n·V_T·ln(exp(sqrt(I/I_spec)) − 1)
+
+V_sg is the EKV form, which tends to n·V_T·ln(I/I_spec) in weak inversion
+and holds the moderate-inversion term above it. L_x and L_y are the currents
+lost from each input, V_os the OTA's input offset and A its open-loop gain
+in the front end. The gain stage gives V_out = G·V_log + V_g. The noise at
+the log-stage output is
+
+    S(f) = [2·S_d(f) + S_ota(f)·|1 + j·2πf·C_in/g_m|²]·|H(f)|² + S_g(f)
+
+with S_d the transdiode's noise voltage, S_ota and S_g the input-referred
+densities of the OTA and the gain stage, C_in the 10 pF photodiode, g_m the
+transdiode's I/(dV_sg/d ln I) and H the log stage's response from
+photocurrent. It is integrated from 10 Hz to 1 kHz and divided by the slope
+at 20 nA. The photocurrents' shot noise, 2·q·I on each input, is added
+apart.
+
+Each parameter comes from a block run at the corner's process and supply.
+None is fitted to the log transfer that the model is compared with.
+
+| Parameter | Block run | Netlist |
+|---|---|---|
+| n, I_spec, V_0 | transdiode channel current against V_sg, source at the input level, fitted from 8 nA to 1 uA | transdiodes leaf |
+| L_x, L_y, V_os, input level | bench lost's deck at Iy = Ix = 20 nA | leaves, with test path, bias and gain stage |
+| A | OTA with CMFB, small-signal at 0.01 Hz, loaded by the transdiode gates and the gain stage | leaves |
+| G, V_g | gain stage DC sweep of ±80 mV around vcm, line within ±60 mV | schematic |
+| test currents | test path into the log stage in each test state | extracted |
+| S_d | transdiode forced to 20 nA, .noise at its source | transdiodes leaf |
+| S_ota | OTA run above, .noise referred to its input | leaves |
+| S_g | gain stage run above, .noise referred to its input | schematic |
+| H | bench response's deck at 20 nA | extracted |
+
+The transdiode, lost-current, test-path and gain-stage runs are repeated at
+0 C, 27 C and 70 C for the tracking figure. The transistors' transfer
+compared with the model is the front end with the log stage extracted, read
+at logp − logn for Iy from 20 nA to 400 nA.
+
+| Parameter | tt | slow | fast |
+|---|---|---|---|
+| n | 1.220 | 1.206 | 1.244 |
+| slope at the log stage, 125 nA (mV/neper) | 31.76 | 28.63 | 36.86 |
+| L_x, L_y (nA) | 0.029, 0.028 | 0.014, 0.014 | 0.128, 0.103 |
+| V_os (mV) | 0 | 0 | 0 |
+| A, in the front end (dB) | 60.9 | 69.4 | 46.4 |
+| G | 7.875 | 7.887 | 7.835 |
+| V_g (mV) | −0.014 | −0.005 | 0.027 |
+| agreement with the transistors (mV) | 0.060 | 0.059 | 0.067 |
+| noise, .noise bench (%) | 0.0726 | 0.0776 | 0.0681 |
+| noise, model (%) | 0.0728 | 0.0778 | 0.0685 |
+| of it transdiodes, OTA, gain stage (%) | 0.033, 0.058, 0.030 | 0.034, 0.059, 0.037 | 0.031, 0.056, 0.023 |
+| tracking, 0 C to 70 C after a 27 C fit (%) | 1.56 | 1.55 | 1.38 |
+
+I_spec comes out far above the currents of use (0.4 mA to 9 mA), so the
+moderate-inversion term is small over 20 nA to 400 nA. V_os is zero without
+mismatch, because the circuit is symmetric. The components of the noise add
+in power. The model takes the gain stage as a straight line, and its ratio
+error after the fit at fast (0.22 %) is below the transistors' (0.39 %) by
+more than the log stage's agreement of 0.067 mV explains, so the difference
+lies after the log stage.
+
+Row model_noise holds the model's noise to the specification's noise limit,
+so that a slip which raises a density the model reads is caught (planted
+fault gain_pair_area, the gain stage's signal pair at a tenth of its area,
+reads 0.0817 % at slow). It is caught at slow only, 2 % over the limit.
+
+## Sequencer implementation
 
 The sequencer is synthesised, placed and routed by the kit's stock OpenROAD
 flow (platform ihp-sg13g2) from `flow/config.mk`, with `flow/constraint.sdc`
@@ -81,7 +288,7 @@ clk, so their paths are checked for setup and recovery against an input
 delay of 200 ns, but not for hold or removal. The outputs have an output
 delay of 200 ns and a load of 10 fF. The flow repairs and times the slow
 (1.08 V, 125 C) and fast (1.32 V, −40 C) Liberty corners together, with a
-hold margin of 0.1 ns. Bench flow gave these figures:
+hold margin of 0.1 ns. Bench flow gave these figures in the same run:
 
 | Quantity | Value |
 |---|---|
@@ -90,72 +297,29 @@ hold margin of 0.1 ns. Bench flow gave these figures:
 | die (um) | 141.12 by 147.42 |
 | core, inside the power ring (um) | 100.8 by 102.06 |
 | violations left after detailed routing | 0 |
-| worst setup slack, slow and fast (ns) | 798.862, 799.448 |
-| worst hold slack, slow and fast (ns) | 0.422, 0.141 |
+| worst setup slack, slow and fast (ns) | 798.86, 799.45 |
+| worst hold slack, slow and fast (ns) | 0.42, 0.14 |
 
 The die is much larger than the cells need, because the kit's power ring
-wants a core of at least 100 um with about 20 um around it.
-
-## Characteristics
-
-All figures in this table come from one run of `signoff run
-signoff/eldlogratio.toml`, with the log stage extracted and the other
-blocks as schematics. The stability and lost-current benches are the
-exceptions, since they break loops and probe devices inside the log stage.
-They use its schematic leaves (logota, logcmfb and transdiodes). Corners:
-typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 0 C, worst-case passives) and
-fast (ff, 1.32 V, 70 C, best-case passives). Ix is 125 nA unless stated.
-
-| Quantity | tt | slow | fast | Bench |
-|---|---|---|---|---|
-| slope at outp − outn, from the tester fit (mV per neper) | 249.4 | 225.2 | 287.5 | function |
-| offset at outp − outn, from the tester fit, no mismatch (mV) | 0.10 | 0.21 | −0.08 | function |
-| ratio error after the fit, worst of Iy 20 nA to 400 nA (%) | 0.27 | 0.37 | 0.33 | function |
-| the same from the DC transfer (%) | 0.29 | 0.38 | 0.39 | conformance |
-| output settled within 0.1 % of ratio after test mode, Iy = 20 nA (us) | 301 | 315 | 288 | function |
-| lowest and highest level of outp and outn after test mode (V) | 0.307, 0.765 | 0.277, 0.689 | 0.329, 0.857 | function |
-| −3 dB bandwidth, Iy = Ix = 20 nA (kHz) | 3.99 | 3.88 | 3.93 | response |
-| rms ratio noise, 10 Hz to 1 kHz, Iy = Ix = 20 nA, from .noise (%) | 0.072 | 0.077 | 0.068 | noise |
-| phase margin, log loop, 20 / 100 / 400 nA (deg), schematic leaves | 73.3 / 86.3 / 89.0 | 74.8 / 86.7 / 89.1 | 71.6 / 86.0 / 89.0 | stability |
-| phase margin, log-stage CMFB, 20 nA (deg), schematic leaves | 88.1 | 88.3 | 88.2 | stability |
-| phase margin, gain loop, worst of no signal, Iy 20 nA and Iy 400 nA (deg) | 66.0 | 69.7 | 61.9 | stability |
-| phase margin, gain-stage CMFB, worst of the same (deg) | 70.7 | 75.2 | 64.0 | stability |
-| current lost from an input, Iy = Ix = 20 nA (nA), schematic leaves | 0.029 | 0.014 | 0.128 | lost |
-| leakage of the test path into an input at 70 C (nA) | 0.016 | 0.015 | 0.015 | leakage |
-| supply power, test mode off (uW) | 13.4 | | | power |
-
-The mismatch rows run 30 fixed-seed samples at typical, in the same run.
-
-| Quantity | sigma | Bench |
-|---|---|---|
-| offset at the log-stage output, Iy = Ix = 125 nA (mV) | 1.22 | offset |
-| error of the test ratio 1/4 (%) | 0.22 | ratios |
-| error of the test ratio 1 (%) | 0.15 | ratios |
-| error of the test ratio 2 (%) | 0.12 | ratios |
-
-Row conformance_mismatch holds every one of 30 fixed-seed samples of the
-conformance bench at typical within 1 %. The worst is 0.61 %.
-
-The noise figure is an estimate from .noise at the gain-stage output,
-divided by the slope there, so it holds the gain stage's noise too. The
-photocurrent's own shot noise is left out of it.
+wants a core of at least 100 um with about 20 um around it. The flow's own
+LVS target is not used, because it fails as installed.
 
 ## Current lost from the inputs
 
 Bench lost reads, at each input, the photocurrent less the channel current
 of the two transdiode halves, and splits the difference by mechanism. The
-figures below are the worse input at fast (70 C) from the same run, on the
-schematic leaves of the log stage with the well junctions of the drawn
-islands.
+figures below are input x at typical (27 C) and at fast (70 C), the worse
+input there, from the same run, on the schematic leaves of the log stage
+with the well junctions of the drawn islands.
 
-| Mechanism | Current (nA) |
-|---|---|
-| drain junction of MX, at the gate edge | 0.106 |
-| gate tunnelling from the source and the well | 0.009 |
-| well junction to the substrate (kit diode, 14.6 um by 7.46 um per half) | 0.006 |
-| OTA input gate | 0.003 |
-| test path, net | 0.009 |
-| total, photocurrent less channel current | 0.128 |
+| Mechanism | tt (nA) | fast (nA) |
+|---|---|---|
+| drain junction of MX, at the gate edge | 0.001 | 0.106 |
+| gate tunnelling from the source and the well | 0.006 | 0.009 |
+| well junction to the substrate (kit diode, 14.6 um by 7.46 um per half) | 0.006 | 0.006 |
+| OTA input gate | 0.000 | 0.003 |
+| test path, net | 0.017 | 0.009 |
+| total, photocurrent less channel current | 0.029 | 0.128 |
 
 The kit has no plain n-well diode, so the outer junction of its isolation
 box stands in for the well junction. The test path's share is the
@@ -194,12 +358,30 @@ w and ng.
 
 ## Curves
 
+![Transfer, model agreement and ratio error after the tester fit at the three corners](transfer.png)
+
+The upper panel is the output of the conformance bench against Iy, the
+middle one the model less the transistors at the log-stage output (bench
+model), and the lower one the ratio error after the tester fit, from the
+transistors (solid) and from the model (dashed).
+
+![Noise densities at 20 nA, typical corner](noise.png)
+
+The noise densities are given as ratio error per root hertz. The model's
+components come from its block runs, and the bench curve is the .noise
+density at the gain-stage output divided by the slope there. The band of
+the noise row is shaded.
+
+![Loop gains at 20 nA, typical corner](loops.png)
+
+The loop gains are measured by Tian's method on the schematic leaves of the
+log stage (bench stability), at Iy = Ix = 20 nA, the lowest current of the
+range and the worst case of the log loop.
+
 ![Whole circuit at typical: test sequence, then Iy steps](function_tt.png)
 
-![Transfer and ratio error after the tester fit at typical](transfer_tt.png)
-
-Both plots are drawn by `doc/plots.py` from the typical-corner runs of
-benches function and conformance.
+The plots are drawn by `doc/plots.py` (`make plots`) from the runs of one
+`signoff run signoff/eldlogratio.toml`.
 
 ## Runs outside CI
 
@@ -279,8 +461,23 @@ has a mean of 0.40 % and a sigma of 0.14 %, the worst being 0.74 %
 shows the common-mode limit cycle that devices MB1 and MB2 prevent (see the
 design failures).
 
-## Not covered yet
+## Not run or not met
 
-The model of errors and noise, the wide-range bench and the planted fault
-of the model are not built.
-`signoff/pending` lists each with its reason.
+- Stretch row conformance_wide is unmet: 5.1 % at 2 uA and −2.1 % at 2 nA
+  at typical. Four transdiode sizes were run, and the best reads 2.72 % on
+  the schematic. The trade is recorded in the design failures, and the row
+  stands in `signoff/pending`.
+- The model's noise row catches the planted gain-pair fault at slow only,
+  2 % over the limit.
+- The stability, lost-current and noise-density runs use the log stage's
+  schematic leaves, because the extraction is flat and has no place to break
+  a loop or probe a device.
+- The sequencer's flow is timed at its own Liberty corners (slow at 1.08 V
+  and 125 C, fast at 1.32 V and −40 C), not at the analog corners. The
+  routed sequencer is not simulated at gate level, and the flow's own LVS is
+  not run.
+- No periodic noise analysis is run, and devices are silent in transient, so
+  every noise figure is an estimate from .noise.
+- While its inputs are held low at start-up, the gain stage's common-mode
+  loop keeps 12 deg of margin at typical (`make gain-startup`) and 10 deg at
+  slow (the same deck run by hand). No row covers that state.
