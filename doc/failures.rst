@@ -275,18 +275,21 @@ Model slope high against the transistors
 ----------------------------------------
 
 The first model of the log transfer read 0.26 mV of disagreement at fast
-with the log stage extracted (0.30 mV with its schematic), its slope 0.35 %
-to 0.45 % above the transistors'. The transdiode block run matched the
+with the log stage extracted (0.30 mV with its schematic leaves), its slope
+0.35 % to 0.45 % above the transistors' (``signoff sim`` of bench model at
+fast, with and without ``--schematic``). The transdiode block run matched the
 devices in the loop within 0.05 mV at equal channel current, so the
 difference lay in the OTA. Its open-loop gain had been read with the
 outputs unloaded, 69 dB at fast. In the front end the OTA's outputs carry
 the gain stage's input gates and the transdiode gates, whose gate currents
 at the OTA's output resistance of some gigaohms bring the gain down to
-46 dB, so the inputs stood 0.32 mV apart at Iy = 20 nA. The OTA's block run
+46 dB, so the inputs stood 0.32 mV apart at Iy = 20 nA (the lost deck run
+by hand at fast with Iy = 20 nA and Ix = 125 nA, schematic leaves). The OTA's block run
 now carries both loads, and its gain is read from a small-signal run at
 0.01 Hz, because a DC sweep of the open-loop OTA ran the gain stage into
 its rails at typical and 0 C and stopped with "timestep too small". The
-model then agrees within 0.060, 0.059 and 0.067 mV at tt, slow and fast.
+model then agrees within 0.060, 0.059 and 0.067 mV at tt, slow and fast
+(``signoff run``, log stage extracted).
 
 Noise band cut short at both edges
 ----------------------------------
@@ -296,7 +299,8 @@ neither 10 Hz nor 1 kHz falls. The integration took only the points inside
 the band, so it began at 11.2 Hz and ended at 944 Hz and read low. The
 density is now interpolated at both edges on log-log axes and the whole
 band is integrated, with a test on exactly that grid. Row noise at slow
-went from 0.0770 % to 0.0776 %.
+went from 0.0770 % to 0.0776 % (whole ``signoff run`` before and after,
+log stage extracted).
 
 Transdiode sweep short at fast
 ------------------------------

@@ -64,17 +64,7 @@ def model_folder(run, corner):
 def transfer_plot(run):
     figure, (upper, middle, lower) = plt.subplots(3, 1, figsize=(6, 6.6), sharex=True)
     for corner in CORNERS:
-        readings = {}
-        points = []
-        for line in (run / "conformance" / corner / "conformance.txt").read_text().splitlines():
-            key, value = line.split()
-            if key in tester.TEST_RATIOS:
-                readings[key] = float(value)
-            else:
-                points.append((float(key), float(value)))
-        fitted = tester.fit(readings)
-        ratios, values = (np.array(column) for column in zip(*points))
-        errors = tester.ratio_errors_pct(fitted, values, ratios)
+        _, ratios, values, errors = post.fitted_sweep(run / "conformance" / corner / "conformance.txt")
         colour = COLOURS[corner]
         upper.plot(125 * ratios, values, "o-", ms=3, color=colour, label=corner)
         lower.plot(125 * ratios, errors, "o-", ms=3, color=colour, label=f"{corner}, transistors")

@@ -30,8 +30,6 @@ KELVIN = 273.15
 # bench photodiode on each input
 INPUT_CAPACITANCE = 10e-12
 
-NOISE_BAND_HZ = (10.0, 1e3)
-
 
 def thermal_voltage(temp_c):
     return BOLTZMANN * (temp_c + KELVIN) / CHARGE
@@ -182,7 +180,7 @@ class Noise:
         return self.diodes + self.ota + self.gain
 
     def ratio_pct(self, density, slope):
-        rms = spectra.integrated_rms(self.frequency, np.sqrt(density), *NOISE_BAND_HZ)
+        rms = spectra.integrated_rms(self.frequency, np.sqrt(density), *tester.NOISE_BAND_HZ)
         return tester.ratio_noise_pct(rms, slope)
 
 

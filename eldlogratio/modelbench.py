@@ -16,6 +16,7 @@ from pathlib import Path
 import numpy as np
 
 from . import model, tester
+from .post import emit
 from .tables import column, read_table
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -40,10 +41,6 @@ ERROR = re.compile(r"error", re.IGNORECASE)
 
 class RunError(RuntimeError):
     pass
-
-
-def emit(name, value):
-    print(f"{name} = {value:.6g}")
 
 
 def header_at(text, temp_c):

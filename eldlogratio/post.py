@@ -16,7 +16,6 @@ from .tables import column, read_table
 # tester reads within 0.1 % of ratio of the settled output
 SETTLE_BAND_RATIO = 1e-3
 STEP_CURRENTS_NA = (20.0, 50.0, 125.0, 250.0, 400.0)
-NOISE_BAND_HZ = (10.0, 1e3)
 
 
 def emit(name, value):
@@ -91,7 +90,7 @@ def function(folder):
 
 
 def fitted_sweep(path):
-    """Tester fit from the three test readings of a DC record, and the ratio error of each swept point."""
+    """Tester fit from the three test readings of a DC record, with each swept ratio, reading and ratio error."""
     readings = {}
     points = []
     for line in path.read_text().splitlines():
@@ -108,18 +107,18 @@ def fitted_sweep(path):
     if len(points) < 2:
         raise ValueError(f"{path.name}: fewer than two swept points")
     fitted = tester.fit(readings)
-    ratios, values = zip(*points)
-    return fitted, np.array(ratios), tester.ratio_errors_pct(fitted, values, ratios)
+    ratios, values = (np.array(entries) for entries in zip(*points))
+    return fitted, ratios, values, tester.ratio_errors_pct(fitted, values, ratios)
 
 
 def conformance(folder):
-    fitted, _, errors = fitted_sweep(folder / "conformance.txt")
+    fitted, _, _, errors = fitted_sweep(folder / "conformance.txt")
     emit("slope_mv", 1e3 * fitted.slope)
     emit("error_pct", abs(tester.worst(errors)))
 
 
 def wide(folder):
-    fitted, ratios, errors = fitted_sweep(folder / "wide.txt")
+    fitted, ratios, _, errors = fitted_sweep(folder / "wide.txt")
     emit("slope_mv", 1e3 * fitted.slope)
     for ratio, error in zip(ratios, errors):
         emit(f"error_{125 * ratio:g}n_pct".replace(".", "p"), error)
@@ -170,7 +169,7 @@ def response(folder):
 
 def noise(folder):
     table = read_table(folder / "noise.txt")
-    rms = spectra.integrated_rms(column(table, "frequency"), column(table, "onoise_spectrum"), *NOISE_BAND_HZ)
+    rms = spectra.integrated_rms(column(table, "frequency"), column(table, "onoise_spectrum"), *tester.NOISE_BAND_HZ)
     slope = float((folder / "slope.txt").read_text().split()[-1])
     emit("noise_uv", 1e6 * rms)
     emit("ratio_noise_pct", tester.ratio_noise_pct(rms, slope))

@@ -7,6 +7,7 @@ import numpy as np
 from scipy import stats
 
 TEST_RATIOS = {"quarter": 0.25, "unity": 1.0, "double": 2.0}
+NOISE_BAND_HZ = (10.0, 1e3)
 
 
 @dataclass(frozen=True)
