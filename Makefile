@@ -4,8 +4,22 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists rtl gds layout-png test function plots conformance-mismatch crossings layout-rules function-mismatch gain-startup flow
-all: netlists rtl gds
+# the project's own python environment, made from requirements.txt on first use; signoff
+# runs the benches' scripts as python3, so the environment leads the path of every recipe
+VENV := build/venv
+PYTHON := $(VENV)/bin/python3
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: all python netlists rtl gds layout-png test function plots conformance-mismatch crossings layout-rules function-mismatch gain-startup flow
+all: python netlists rtl gds
+
+python: $(VENV)/ready
+
+$(VENV)/ready: requirements.txt
+	rm -rf $(VENV)
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
 
 netlists: $(NETLISTS)
 
@@ -44,7 +58,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 # unit tests, the own layout rules, then every sign-off configuration
 test: all
-	python3 -m pytest -q tests
+	$(PYTHON) -m pytest -q tests
 	$(MAKE) --no-print-directory layout-rules
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
@@ -52,11 +66,11 @@ test: all
 	done
 
 # own measure of LU.b and of the space beside wide metal; the gds comes from `make gds`
-layout-rules: build/gds/logstage.gds
-	python3 layout/rules.py $< logstage
+layout-rules: build/gds/logstage.gds python
+	$(PYTHON) layout/rules.py $< logstage
 
 # the sequencer through the kit's OpenROAD flow, as bench flow runs it
-flow:
+flow: python
 	bash flow/run.sh build/flow
 
 # the whole front end at the typical corner, with its transfer
@@ -64,8 +78,8 @@ function: all
 	signoff sim signoff/eldlogratio.toml function --corner tt
 
 # datasheet curves from the last whole run
-plots:
-	python3 doc/plots.py build/signoff/eldlogratio/spec
+plots: python
+	$(PYTHON) doc/plots.py build/signoff/eldlogratio/spec
 
 # runs kept outside CI, whose results are recorded in doc/datasheet.md
 conformance-mismatch: all
@@ -75,7 +89,7 @@ conformance-mismatch: all
 
 function-mismatch: all
 	signoff sim signoff/eldlogratio.toml function --corner slow --samples 30
-	python3 doc/samples.py build/signoff/eldlogratio.sim.function/spec/function
+	$(PYTHON) doc/samples.py build/signoff/eldlogratio.sim.function/spec/function
 
 crossings: all
 	signoff sim signoff/eldlogratio.toml function --corner fast --at vdd=1.08
@@ -87,11 +101,11 @@ crossings: all
 # gain stage alone from a supply ramp at typical; GAIN_CELLS may name other netlists of gainamp and gaindivider
 GAIN_CELLS ?= build/xschem/gainamp.spice build/xschem/gaindivider.spice
 GAINSTART_DIR ?= build/gainstart/run
-gain-startup: netlists
+gain-startup: python netlists
 	@mkdir -p $(GAINSTART_DIR)
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(GAINSTART_DIR)/
 	echo 'set num_threads=1' >> $(GAINSTART_DIR)/.spiceinit
 	cat build/xschem/bias.spice $(GAIN_CELLS) > $(GAINSTART_DIR)/cells.spice
 	cd $(GAINSTART_DIR) && PDK_ROOT=$(PDK_ROOT) PDK=ihp-sg13g2 ngspice -b $(CURDIR)/benches/gainstart.sp > run.log
 	grep -E '^[a-z0-9_]+ = ' $(GAINSTART_DIR)/run.log
-	python3 benches/gainstart.py $(GAINSTART_DIR)
+	$(PYTHON) benches/gainstart.py $(GAINSTART_DIR)

@@ -4,13 +4,14 @@ eldlogratio function, whole front end with its sequencer from a supply ramp
 
 * supply ramp and bias input
 vdd vdd 0 pwl(0 0 100u {vdd})
+vcathode cathode 0 pwl(0 0 100u {vdd})
 iiref vdd iref 1u
 
 * photodiodes: Ix fixed, Iy at 20 nA through the test sequence, then stepped
-ipdx vdd pdx 125n
-cpdx pdx 0 10p
-ipdy vdd pdy pwl(0 20n 5.2m 20n 5.21m 50n 6.2m 50n 6.21m 125n 7.2m 125n 7.21m 250n 8.2m 250n 8.21m 400n)
-cpdy pdy 0 10p
+ipdx cathode pdx 125n
+cpdx pdx cathode 10p
+ipdy cathode pdy pwl(0 20n 5.2m 20n 5.21m 50n 6.2m 50n 6.21m 125n 7.2m 125n 7.21m 250n 8.2m 250n 8.21m 400n)
+cpdy pdy cathode 10p
 vix_mon ix_mon 0 125
 viy_mon iy_mon 0 pwl(0 20 5.2m 20 5.21m 50 6.2m 50 6.21m 125 7.2m 125 7.21m 250 8.2m 250 8.21m 400)
 

@@ -2,6 +2,7 @@ eldlogratio test path leakage into the inputs in normal mode
 .include $ROOT/spice/gainstage.spice
 
 vdd vdd 0 {vdd}
+vcathode cathode 0 {vdd}
 iiref vdd iref 1u
 xbias iref ilog igain itest test test_b vcm vdd 0 bias
 
@@ -21,10 +22,10 @@ xdouble_b enable_double_b double_in vdd 0 sg13g2_inv_1
 
 * photodiodes at 20 nA, so that the log stage holds its input level. with
 * dark photodiodes the inputs fall until the ota pair cuts off
-ipdx vdd diode_x 20n
-cpdx diode_x 0 10p
-ipdy vdd diode_y 20n
-cpdy diode_y 0 10p
+ipdx cathode diode_x 20n
+cpdx diode_x cathode 10p
+ipdy cathode diode_y 20n
+cpdy diode_y cathode 10p
 
 * the test path's own branch, between ammeters
 vpdx diode_x pdx 0

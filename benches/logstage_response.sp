@@ -1,16 +1,17 @@
 logstage alone, response to Iy at Iy = Ix = 20 nA
 
 vdd vdd 0 {vdd}
+vcathode cathode 0 {vdd}
 
 * bias as the bias block delivers it: 100 nA drawn from ibias, vcm at 0.45 vdd
 iilog ibias 0 100n
 vcm vcm 0 {0.45*vdd}
 
 * bench photodiodes
-ipdx vdd inx 20n
-cpdx inx 0 10p
-ipdy vdd iny dc 20n ac 1n
-cpdy iny 0 10p
+ipdx cathode inx 20n
+cpdx inx cathode 10p
+ipdy cathode iny dc 20n ac 1n
+cpdy iny cathode 10p
 
 * gain-stage input on each output: its pair is 96 um by 6 um (7.8 pF of oxide), and in weak
 * inversion with the tail following the gate about a quarter of that reaches the gate

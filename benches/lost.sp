@@ -2,15 +2,16 @@ eldlogratio current lost from the input nodes at Iy = Ix = 20 nA
 .param iph=20n
 
 vdd vdd 0 {vdd}
+vcathode cathode 0 {vdd}
 iiref vdd iref 1u
 
 * photodiodes, read on ammeters at the test path's inputs and outputs
-ipdx vdd pdx_source {iph}
-ipdy vdd pdy_source {iph}
+ipdx cathode pdx_source {iph}
+ipdy cathode pdy_source {iph}
 vpdx pdx_source pdx 0
 vpdy pdy_source pdy 0
-cpdx pdx 0 10p
-cpdy pdy 0 10p
+cpdx pdx cathode 10p
+cpdy pdy cathode 10p
 
 * test mode off through the switch drivers
 vcontrol control_low 0 0

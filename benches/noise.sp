@@ -6,13 +6,14 @@ eldlogratio noise at the gain-stage output, Iy = Ix = 20 nA, an estimate from .n
 .options sparse
 
 vdd vdd 0 {vdd}
+vcathode cathode 0 {vdd}
 iiref vdd iref 1u
 
 * photocurrent shot noise belongs to the source and is left out
-ipdx vdd pdx 20n
-cpdx pdx 0 10p
-ipdy vdd pdy dc 20n ac 1
-cpdy pdy 0 10p
+ipdx cathode pdx 20n
+cpdx pdx cathode 10p
+ipdy cathode pdy dc 20n ac 1
+cpdy pdy cathode 10p
 
 vtest control_low 0 0
 rtest control_low test 1k

@@ -3,12 +3,13 @@ eldlogratio offset at the log-stage output, Iy = Ix = 125 nA
 .include $ROOT/spice/frontend.spice
 
 vdd vdd 0 {vdd}
+vcathode cathode 0 {vdd}
 iiref vdd iref 1u
 
-ipdx vdd pdx 125n
-cpdx pdx 0 10p
-ipdy vdd pdy 125n
-cpdy pdy 0 10p
+ipdx cathode pdx 125n
+cpdx pdx cathode 10p
+ipdy cathode pdy 125n
+cpdy pdy cathode 10p
 
 vtest control_low 0 0
 rtest control_low test 1k

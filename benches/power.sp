@@ -9,9 +9,9 @@ vcathode cathode 0 pwl(0 0 100u {vdd})
 iiref vdd iref 1u
 
 ipdx cathode pdx 125n
-cpdx pdx 0 10p
+cpdx pdx cathode 10p
 ipdy cathode pdy 125n
-cpdy pdy 0 10p
+cpdy pdy cathode 10p
 
 vtest control_low 0 0
 rtest control_low test 1k

@@ -2,6 +2,7 @@ eldlogratio test path ratios, loaded by the log stage
 .include $ROOT/spice/gainstage.spice
 
 vdd vdd 0 {vdd}
+vcathode cathode 0 {vdd}
 iiref vdd iref 1u
 
 * bias, with ammeters on its outputs
@@ -25,10 +26,10 @@ xdouble enable_double double_in vdd 0 sg13g2_buf_1
 xdouble_b enable_double_b double_in vdd 0 sg13g2_inv_1
 
 * photodiodes, dumped in test mode
-ipdx vdd pdx 125n
-cpdx pdx 0 10p
-ipdy vdd pdy 125n
-cpdy pdy 0 10p
+ipdx cathode pdx 125n
+cpdx pdx cathode 10p
+ipdy cathode pdy 125n
+cpdy pdy cathode 10p
 
 xtestpath pdx pdy array_x array_y test test_b enable_quarter enable_quarter_b enable_unity enable_unity_b
 + enable_double enable_double_b ratio_ref vcm vdd 0 testpath
@@ -51,7 +52,7 @@ let quarter_error_pct = 100*((i(viny)/i(vinx))/0.25 - 1)
 let ix_na = 1e9*i(vinx)
 let iref_na = 1e9*i(vitest)
 let dump_offset_mv = 1000*(v(pdx) - v(inx))
-let vcm_ratio = v(vcm)/v(vdd)
+let vcm_v = v(vcm)
 let ilog_na = 1e9*i(vilog)
 let igain_na = 1e9*i(vigain)
 echo level_v = $&level_v
@@ -59,7 +60,7 @@ echo quarter_error_pct = $&quarter_error_pct
 echo ix_na = $&ix_na
 echo iref_na = $&iref_na
 echo dump_offset_mv = $&dump_offset_mv
-echo vcm_ratio = $&vcm_ratio
+echo vcm_v = $&vcm_v
 echo ilog_na = $&ilog_na
 echo igain_na = $&igain_na
 

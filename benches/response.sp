@@ -3,12 +3,13 @@ eldlogratio response to Iy at Iy = Ix = 20 nA
 .include $ROOT/spice/frontend.spice
 
 vdd vdd 0 {vdd}
+vcathode cathode 0 {vdd}
 iiref vdd iref 1u
 
-ipdx vdd pdx 20n
-cpdx pdx 0 10p
-ipdy vdd pdy dc 20n ac 1n
-cpdy pdy 0 10p
+ipdx cathode pdx 20n
+cpdx pdx cathode 10p
+ipdy cathode pdy dc 20n ac 1n
+cpdy pdy cathode 10p
 
 vtest control_low 0 0
 rtest control_low test 1k
@@ -23,8 +24,9 @@ cadcn outn 0 2p
 .control
 ac dec 20 10 1meg
 let out = v(logp) - v(logn)
+let out_gain = v(outp) - v(outn)
 set wr_singlescale
 set wr_vecnames
-wrdata response.txt out
+wrdata response.txt out out_gain
 .endc
 .end

@@ -2,12 +2,13 @@ eldlogratio loop gains by tian injection, log stage and gain stage
 .param iph=100n
 
 vdd vdd 0 {vdd}
+vcathode cathode 0 {vdd}
 iiref vdd iref 1u
 
-ipdx vdd pdx {iph}
-cpdx pdx 0 10p
-ipdy vdd pdy {iph}
-cpdy pdy 0 10p
+ipdx cathode pdx {iph}
+cpdx pdx cathode 10p
+ipdy cathode pdy {iph}
+cpdy pdy cathode 10p
 
 * test mode off through the switch drivers
 vcontrol control_low 0 0
@@ -78,6 +79,21 @@ foreach case 1 2 3
   op
   let output = v(outp) - v(outn)
   echo output_{$name}_v = $&output
+  if $case = 1
+    * levels and the saturation margin of the log ota's signal devices
+    let vcm_v = v(vcm)
+    let inx_v = v(inx)
+    let pair_margin_mv = 1e3 * min(abs(@n.xota.xm1.nsg13_lv_nmos[vds]) - abs(@n.xota.xm1.nsg13_lv_nmos[vdss]), abs(@n.xota.xm2.nsg13_lv_nmos[vds]) - abs(@n.xota.xm2.nsg13_lv_nmos[vdss]))
+    let tail_margin_mv = 1e3 * min(abs(@n.xota.xmtc.nsg13_lv_nmos[vds]) - abs(@n.xota.xmtc.nsg13_lv_nmos[vdss]), abs(@n.xota.xmt.nsg13_lv_nmos[vds]) - abs(@n.xota.xmt.nsg13_lv_nmos[vdss]))
+    let source_margin_mv = 1e3 * min(abs(@n.xota.xmp1.nsg13_lv_pmos[vds]) - abs(@n.xota.xmp1.nsg13_lv_pmos[vdss]), abs(@n.xota.xmp2.nsg13_lv_pmos[vds]) - abs(@n.xota.xmp2.nsg13_lv_pmos[vdss]))
+    let sink_margin_mv = 1e3 * min(abs(@n.xota.xms1.nsg13_lv_nmos[vds]) - abs(@n.xota.xms1.nsg13_lv_nmos[vdss]), abs(@n.xota.xms2.nsg13_lv_nmos[vds]) - abs(@n.xota.xms2.nsg13_lv_nmos[vdss]))
+    echo vcm_v = $&vcm_v
+    echo inx_v = $&inx_v
+    echo pair_margin_mv = $&pair_margin_mv
+    echo tail_margin_mv = $&tail_margin_mv
+    echo source_margin_mv = $&source_margin_mv
+    echo sink_margin_mv = $&sink_margin_mv
+  end
   foreach number $loops
     if $number = 1
       set loop = log

@@ -5,12 +5,13 @@ eldlogratio wide range, dc transfer at the log-stage output after the tester fit
 .param test_on=0 quarter_on=0 unity_on=0 double_on=0 iy=125n
 
 vdd vdd 0 {vdd}
+vcathode cathode 0 {vdd}
 iiref vdd iref 1u
 
-ipdx vdd pdx 125n
-cpdx pdx 0 10p
-ipdy vdd pdy {iy}
-cpdy pdy 0 10p
+ipdx cathode pdx 125n
+cpdx pdx cathode 10p
+ipdy cathode pdy {iy}
+cpdy pdy cathode 10p
 
 vtest test_source 0 {vdd*test_on}
 vquarter quarter_source 0 {vdd*quarter_on}

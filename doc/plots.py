@@ -96,7 +96,7 @@ def noise_plot(run):
     folder = model_folder(run, "tt")
     modelled = np.loadtxt(folder / "model_noise.txt", skiprows=1)
     frequency = modelled[:, 0]
-    slope = float((run / "noise" / "tt" / "slope.txt").read_text().split()[-1])
+    slope = post.read_slope(run / "noise" / "tt")
     bench = read_table(run / "noise" / "tt" / "noise.txt")
     log_slope = log_stage_slope(run)
 

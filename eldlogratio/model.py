@@ -181,7 +181,7 @@ class Noise:
 
     def ratio_pct(self, density, slope):
         rms = spectra.integrated_rms(self.frequency, np.sqrt(density), *tester.NOISE_BAND_HZ)
-        return tester.ratio_noise_pct(rms, slope)
+        return tester.ratio_pct(rms, slope)
 
 
 def noise(frequency, current, diode, diode_density, ota_density, gain_density, response):

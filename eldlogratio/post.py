@@ -17,6 +17,14 @@ from .tables import column, read_table
 SETTLE_BAND_RATIO = 1e-3
 STEP_CURRENTS_NA = (20.0, 50.0, 125.0, 250.0, 400.0)
 
+# the sampling bench's output is settled from 40 us, and its capacitors are switched on at 50 us
+SAMPLE_SETTLED_S = 40e-6
+SAMPLE_SWITCHED_S = 50e-6
+
+# supply ripple on vdd, and the frequencies where it is read
+RIPPLE_V = 0.01
+RIPPLE_HZ = (1e3, 1e4)
+
 
 def emit(name, value):
     print(f"{name} = {value:.6g}")
@@ -87,6 +95,19 @@ def function(folder):
     before_step = time < first_window[1]
     settle = transient.settling_time(time[before_step], output[before_step], test_end, final, band)
     emit("settle_us", 1e6 * settle)
+
+
+def sampling(folder):
+    table = read_table(folder / "sampling.txt")
+    time = column(table, "time")
+    output = column(table, "out")
+    settled = transient.reading(time, output, SAMPLE_SETTLED_S, SAMPLE_SWITCHED_S, share=1.0)
+    after = time >= SAMPLE_SWITCHED_S
+    if np.count_nonzero(after) < 2:
+        raise ValueError("no samples after the capacitors are switched on")
+    band = read_slope(folder) * np.log1p(SETTLE_BAND_RATIO)
+    emit("step_mv", 1e3 * float(np.max(np.abs(output[after] - settled))))
+    emit("settle_us", 1e6 * transient.settling_time(time, output, SAMPLE_SWITCHED_S, settled, band))
 
 
 def fitted_sweep(path):
@@ -162,17 +183,46 @@ def stability(folder):
         emit(figure, min(margins))
 
 
-def response(folder):
+def log_response(folder):
     table = read_table(folder / "response.txt")
-    emit("bw_khz", spectra.bandwidth(column(table, "frequency"), column(table, "out")) / 1e3)
+    emit("bw_khz", spectra.bandwidth(np.real(column(table, "frequency")), column(table, "out")) / 1e3)
+    return table
+
+
+def response(folder):
+    table = log_response(folder)
+    emit("bw_out_khz", spectra.bandwidth(np.real(column(table, "frequency")), column(table, "out_gain")) / 1e3)
+
+
+def read_slope(folder):
+    """Output volts per neper that a deck wrote into slope.txt."""
+    fields = (folder / "slope.txt").read_text().split()
+    if len(fields) != 2 or fields[0] != "slope":
+        raise ValueError(f"{folder / 'slope.txt'}: cannot read {' '.join(fields)!r}")
+    return float(fields[1])
 
 
 def noise(folder):
     table = read_table(folder / "noise.txt")
     rms = spectra.integrated_rms(column(table, "frequency"), column(table, "onoise_spectrum"), *tester.NOISE_BAND_HZ)
-    slope = float((folder / "slope.txt").read_text().split()[-1])
     emit("noise_uv", 1e6 * rms)
-    emit("ratio_noise_pct", tester.ratio_noise_pct(rms, slope))
+    emit("ratio_noise_pct", tester.ratio_pct(rms, read_slope(folder)))
+
+
+def ripple(folder):
+    slope = read_slope(folder)
+    quiet = []
+    for prefix, stem in (("", "ripple"), ("cathode_", "ripple_cathode")):
+        table = read_table(folder / f"{stem}.txt")
+        frequency = np.real(column(table, "frequency"))
+        for at in RIPPLE_HZ:
+            gain = spectra.magnitude_at(frequency, column(table, "supply"), at)
+            error = tester.ratio_pct(RIPPLE_V * gain, slope)
+            emit(f"{prefix}transfer_{at / 1e3:g}k_vv", gain)
+            emit(f"{prefix}error_{at / 1e3:g}k_pct", error)
+            if not prefix:
+                quiet.append(error)
+    emit("ripple_pct", max(quiet))
 
 
 BENCHES = {
@@ -181,7 +231,10 @@ BENCHES = {
     "wide": wide,
     "stability": stability,
     "response": response,
+    "log_response": log_response,
     "noise": noise,
+    "ripple": ripple,
+    "sampling": sampling,
 }
 
 

@@ -23,6 +23,19 @@ def bandwidth(frequency, response):
     return float(np.exp(log_f[0] + share * (log_f[1] - log_f[0])))
 
 
+def magnitude_at(frequency, response, at):
+    """|response| at the frequency at, interpolated on log-log axes."""
+    frequency = np.asarray(frequency, dtype=float)
+    magnitude = np.abs(np.asarray(response))
+    if frequency.size < 2 or frequency.shape != magnitude.shape:
+        raise ValueError("frequency and response must be arrays of one length")
+    if not frequency[0] <= at <= frequency[-1]:
+        raise ValueError(f"{at:g} Hz lies outside {frequency[0]:.3g} to {frequency[-1]:.3g} Hz")
+    if not np.all(magnitude > 0):
+        raise ValueError("response must be non-zero")
+    return float(np.exp(np.interp(np.log(at), np.log(frequency), np.log(magnitude))))
+
+
 def integrated_rms(frequency, density, low, high):
     """rms of a noise density (per root hertz) over low to high.
 

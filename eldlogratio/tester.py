@@ -63,8 +63,8 @@ def slope_per_neper(temperature_c, n):
     return n * 1.380649e-23 * (temperature_c + 273.15) / 1.602176634e-19
 
 
-def ratio_noise_pct(rms_volts, slope):
-    """Ratio error in percent rms from an output noise in volts rms."""
+def ratio_pct(volts, slope):
+    """Ratio error in percent from an output amplitude or rms in volts."""
     if not slope > 0:
         raise ValueError("slope must be positive")
-    return 100.0 * math.expm1(rms_volts / slope)
+    return 100.0 * math.expm1(volts / slope)

@@ -221,3 +221,108 @@ def test_stability_missing_loop_fails(tmp_path):
     loop_files(tmp_path, "log_dm_a", "dm", 1e4, 10.0, 1e6)
     with pytest.raises(ValueError, match="log cm"):
         post.stability(tmp_path)
+
+
+def ripple_files(path, quiet, cathode, slope=SLOPE):
+    # a first-order rise from 100 Hz to 100 kHz with quiet(f) = quiet[0] * f / 1 kHz
+    frequency = np.logspace(2, 5, 61)
+    for stem, scale in (("ripple", quiet), ("ripple_cathode", cathode)):
+        transfer = scale * 1j * frequency / 1e3
+        write_table(path / f"{stem}.txt", ["frequency", "frequency", "supply", "supply"],
+                    [frequency, np.zeros_like(frequency), transfer.real, transfer.imag])
+    (path / "slope.txt").write_text(f"slope {slope}\n")
+
+
+def test_ripple_known_transfer(tmp_path, capsys):
+    ripple_files(tmp_path, 0.002, 0.5)
+    post.ripple(tmp_path)
+    found = figures(capsys)
+    assert found["transfer_1k_vv"] == pytest.approx(0.002, rel=1e-3)
+    assert found["transfer_10k_vv"] == pytest.approx(0.02, rel=1e-3)
+    # 10 mV through 0.02 V/V is 0.2 mV, against 0.28 V per neper
+    assert found["error_10k_pct"] == pytest.approx(100 * np.expm1(2e-4 / SLOPE), rel=1e-3)
+    assert found["ripple_pct"] == pytest.approx(found["error_10k_pct"])
+    assert found["cathode_transfer_1k_vv"] == pytest.approx(0.5, rel=1e-3)
+
+
+def test_ripple_takes_the_worse_frequency_in_either_order(tmp_path, capsys):
+    frequency = np.logspace(2, 5, 61)
+    for stem in ("ripple", "ripple_cathode"):
+        # falling with frequency, so 1 kHz is the worse point
+        transfer = 0.05 / (1 + 1j * frequency / 1e3)
+        write_table(tmp_path / f"{stem}.txt", ["frequency", "frequency", "supply", "supply"],
+                    [frequency, np.zeros_like(frequency), transfer.real, transfer.imag])
+    (tmp_path / "slope.txt").write_text(f"slope {SLOPE}\n")
+    post.ripple(tmp_path)
+    found = figures(capsys)
+    assert found["ripple_pct"] == pytest.approx(found["error_1k_pct"])
+    assert found["error_1k_pct"] > found["error_10k_pct"]
+
+
+def test_ripple_missing_cathode_run_fails(tmp_path):
+    ripple_files(tmp_path, 0.002, 0.5)
+    (tmp_path / "ripple_cathode.txt").unlink()
+    with pytest.raises(FileNotFoundError):
+        post.ripple(tmp_path)
+
+
+def test_ripple_garbled_slope_fails(tmp_path):
+    ripple_files(tmp_path, 0.002, 0.5)
+    (tmp_path / "slope.txt").write_text("slope\n")
+    with pytest.raises(ValueError, match="slope"):
+        post.ripple(tmp_path)
+
+
+def test_ripple_short_sweep_fails(tmp_path):
+    frequency = np.logspace(2, 3.5, 31)
+    for stem in ("ripple", "ripple_cathode"):
+        write_table(tmp_path / f"{stem}.txt", ["frequency", "supply"], [frequency, 0.01 * np.ones_like(frequency)])
+    (tmp_path / "slope.txt").write_text(f"slope {SLOPE}\n")
+    with pytest.raises(ValueError, match="10000"):
+        post.ripple(tmp_path)
+
+
+def sampling_record(path, tau, step):
+    time = np.concatenate([np.linspace(0, 50e-6, 501, endpoint=False), np.linspace(50e-6, 150e-6, 10001)])
+    out = np.full_like(time, -0.45)
+    after = time >= 50e-6
+    out[after] -= step * np.exp(-(time[after] - 50e-6) / tau)
+    write_table(path / "sampling.txt", ["time", "out", "out_p", "out_n"], [time, out, out, out])
+    (path / "slope.txt").write_text(f"slope {SLOPE}\n")
+
+
+@pytest.mark.parametrize("tau", [1e-6, 2e-6])
+def test_sampling_settles_as_its_time_constant(tmp_path, capsys, tau):
+    sampling_record(tmp_path, tau, 0.2)
+    post.sampling(tmp_path)
+    found = figures(capsys)
+    band = SLOPE * np.log1p(1e-3)
+    assert found["settle_us"] == pytest.approx(1e6 * tau * np.log(0.2 / band), rel=0.02)
+    assert found["step_mv"] == pytest.approx(200, rel=1e-6)
+
+
+def test_sampling_that_never_settles_fails(tmp_path):
+    sampling_record(tmp_path, 60e-6, 0.2)
+    with pytest.raises(ValueError, match="settles"):
+        post.sampling(tmp_path)
+
+
+def test_response_reads_both_outputs(tmp_path, capsys):
+    frequency = np.logspace(1, 6, 101)
+    s = 2j * np.pi * frequency
+    log = 1 / (1 + s / (2 * np.pi * 4e3))
+    full = 8 / ((1 + s / (2 * np.pi * 4e3)) * (1 + s / (2 * np.pi * 6e3)))
+    write_table(tmp_path / "response.txt", ["frequency", "frequency", "out", "out", "out_gain", "out_gain"],
+                [frequency, np.zeros_like(frequency), log.real, log.imag, full.real, full.imag])
+    post.response(tmp_path)
+    found = figures(capsys)
+    assert found["bw_khz"] == pytest.approx(4.0, rel=0.01)
+    assert 2.5 < found["bw_out_khz"] < 3.5
+
+
+def test_response_without_the_gain_stage_output_fails(tmp_path):
+    frequency = np.logspace(1, 6, 101)
+    log = 1 / (1 + 1j * frequency / 4e3)
+    write_table(tmp_path / "response.txt", ["frequency", "out", "out"], [frequency, log.real, log.imag])
+    with pytest.raises(KeyError, match="out_gain"):
+        post.response(tmp_path)

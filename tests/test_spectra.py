@@ -48,3 +48,15 @@ def test_band_not_covered_fails():
         spectra.integrated_rms(FREQUENCY[120:], np.full(FREQUENCY[120:].shape, 1e-9), 10, 1e3)
     with pytest.raises(ValueError):
         spectra.integrated_rms(FREQUENCY, np.ones(5), 10, 1e3)
+
+
+def test_magnitude_between_grid_points():
+    frequency = np.array([100.0, 1e3, 1e4])
+    response = np.array([1.0, 10.0, 100.0]) * 1j
+    assert spectra.magnitude_at(frequency, response, 3162.2776601683795) == pytest.approx(31.6227766, rel=1e-6)
+    assert spectra.magnitude_at(frequency, response, 1e3) == pytest.approx(10.0)
+
+
+def test_magnitude_outside_the_sweep_fails():
+    with pytest.raises(ValueError, match="outside"):
+        spectra.magnitude_at(np.array([100.0, 1e3]), np.array([1.0, 2.0]), 1e4)

@@ -87,7 +87,7 @@ def test_slope_per_neper_at_room_temperature():
     assert tester.slope_per_neper(27.0, 1.3) == pytest.approx(0.03362, rel=1e-3)
 
 
-def test_ratio_noise_of_known_rms():
-    assert tester.ratio_noise_pct(27e-6, 0.034) == pytest.approx(0.0794, rel=1e-3)
+def test_ratio_error_of_known_rms():
+    assert tester.ratio_pct(27e-6, 0.034) == pytest.approx(0.0794, rel=1e-3)
     with pytest.raises(ValueError):
-        tester.ratio_noise_pct(27e-6, -0.034)
+        tester.ratio_pct(27e-6, -0.034)

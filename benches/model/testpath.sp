@@ -2,6 +2,7 @@ eldlogratio model block, test currents into the log stage
 .include $ROOT/spice/gainstage.spice
 
 vdd vdd 0 {vdd}
+vcathode cathode 0 {vdd}
 iiref vdd iref 1u
 
 vtest test_in 0 {vdd}
@@ -19,10 +20,10 @@ xdouble_b enable_double_b double_in vdd 0 sg13g2_inv_1
 
 xbias iref ilog igain itest test test_b vcm vdd 0 bias
 
-ipdx vdd pdx 125n
-cpdx pdx 0 10p
-ipdy vdd pdy 125n
-cpdy pdy 0 10p
+ipdx cathode pdx 125n
+cpdx pdx cathode 10p
+ipdy cathode pdy 125n
+cpdy pdy cathode 10p
 
 xtestpath pdx pdy array_x array_y test test_b enable_quarter enable_quarter_b enable_unity enable_unity_b
 + enable_double enable_double_b itest vcm vdd 0 testpath

@@ -5,12 +5,13 @@ eldlogratio model reference, log transfer of the front end at the log-stage outp
 .param iy=125n
 
 vdd vdd 0 {vdd}
+vcathode cathode 0 {vdd}
 iiref vdd iref 1u
 
-ipdx vdd pdx 125n
-cpdx pdx 0 10p
-ipdy vdd pdy {iy}
-cpdy pdy 0 10p
+ipdx cathode pdx 125n
+cpdx pdx cathode 10p
+ipdy cathode pdy {iy}
+cpdy pdy cathode 10p
 
 vcontrol control_low 0 0
 rtest control_low test 1k
