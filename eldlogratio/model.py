@@ -17,9 +17,10 @@ gives V_out = G·V_log + V_g.
 
 from dataclasses import dataclass
 import math
+import re
 
 import numpy as np
-from scipy import optimize
+from scipy import integrate, optimize
 
 from . import spectra, tester
 
@@ -165,6 +166,47 @@ def tracking_pct(fronts, test_currents, iy, ix, fit_temp_c):
     return abs(tester.worst(np.concatenate(errors)))
 
 
+# device groups of the ota's block run, by instance path; the first match counts
+OTA_GROUPS = (
+    ("cascodes", r"xota\.xm[pn]c\d"),
+    ("folding sources", r"xota\.xmp\d"),
+    ("sinks", r"xota\.xms\d"),
+    ("input pair", r"xota\.xm\d"),
+    ("tail", r"xota\.xmtc?$"),
+    ("ota bias", r"xota\."),
+    ("cmfb", r"xcmfb\."),
+    ("loads and bias block", r"(xgain|xdiodes|xbias)\."),
+)
+DEVICE_NOISE = re.compile(r"^onoise_[a-z]\.(.+)\.(nsg13_lv_[np]mos|nr1)$")
+
+
+def noise_groups(vectors, groups=OTA_GROUPS):
+    """Share of the output noise power that each group of devices carries, at each frequency.
+
+    vectors are the noise densities of one run by name, as ngspice gives them
+    with a summary point, and must hold onoise_spectrum and each device's
+    total. Every device must fall in a group, and the devices must add up to
+    onoise_spectrum.
+    """
+    if "onoise_spectrum" not in vectors:
+        raise ValueError("no onoise_spectrum in the noise run")
+    total = np.asarray(vectors["onoise_spectrum"], dtype=float) ** 2
+    shares = {name: np.zeros_like(total) for name, _ in groups}
+    for vector, density in vectors.items():
+        match = DEVICE_NOISE.match(vector)
+        if not match:
+            continue
+        path = match.group(1)
+        group = next((name for name, pattern in groups if re.match(pattern, path)), None)
+        if group is None:
+            raise ValueError(f"device {path} is in no noise group")
+        shares[group] += np.asarray(density, dtype=float) ** 2
+    summed = sum(shares.values())
+    if not np.allclose(summed, total, rtol=1e-3, atol=0):
+        raise ValueError("the devices do not add up to the output noise")
+    return {name: share / total for name, share in shares.items()}
+
+
 @dataclass(frozen=True)
 class Noise:
     """Noise densities in V^2/Hz at the log-stage output, on one frequency grid."""
@@ -182,6 +224,21 @@ class Noise:
     def ratio_pct(self, density, slope):
         rms = spectra.integrated_rms(self.frequency, np.sqrt(density), *tester.NOISE_BAND_HZ)
         return tester.ratio_pct(rms, slope)
+
+    def budget(self, ota_shares):
+        """Share in percent of the band's noise power for each group of devices."""
+        low, high = tester.NOISE_BAND_HZ
+        inside = (self.frequency > low) & (self.frequency < high)
+        band = np.concatenate([[low], self.frequency[inside], [high]])
+
+        def power(density):
+            edges = np.interp([low, high], self.frequency, density)
+            return integrate.trapezoid(np.concatenate([[edges[0]], density[inside], [edges[1]]]), band)
+
+        parts = {"transdiodes": self.diodes, "gain stage": self.gain}
+        parts.update((name, self.ota * share) for name, share in ota_shares.items())
+        total = power(self.total)
+        return {name: 100.0 * power(density) / total for name, density in parts.items()}
 
 
 def noise(frequency, current, diode, diode_density, ota_density, gain_density, response):

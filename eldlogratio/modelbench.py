@@ -17,7 +17,7 @@ import numpy as np
 
 from . import model, tester
 from .post import emit
-from .tables import column, read_table
+from .tables import column, read_raw, read_table
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
@@ -174,11 +174,16 @@ def noise_at(runner, folder, front, level):
     response = np.interp(np.log(frequency), np.log(np.real(column(response_table, "frequency"))),
                          response / response[0])
 
-    return model.noise(frequency, NOISE_CURRENT_A, diode,
-                       column(diode_table, "onoise_spectrum") ** 2,
-                       column(ota_table, "inoise_spectrum") ** 2,
-                       column(gain_table, "inoise_spectrum") ** 2,
-                       response)
+    devices = read_raw(folder / "ota_devices.raw")
+    if not np.allclose(column(devices, "frequency", "ota_devices.raw"), frequency):
+        raise RunError("ota_devices.raw is on another frequency grid")
+
+    noise = model.noise(frequency, NOISE_CURRENT_A, diode,
+                        column(diode_table, "onoise_spectrum") ** 2,
+                        column(ota_table, "inoise_spectrum") ** 2,
+                        column(gain_table, "inoise_spectrum") ** 2,
+                        response)
+    return noise, model.noise_groups(devices)
 
 
 def main():
@@ -234,7 +239,7 @@ def main():
     emit("tracking_pct", model.tracking_pct(tracking, test_currents, SWEEP_A, REFERENCE_A, FIT_TEMP_C))
 
     # noise at 20 nA
-    noise = noise_at(runner, folders[corner_temp], front, levels[corner_temp])
+    noise, ota_shares = noise_at(runner, folders[corner_temp], front, levels[corner_temp])
     slope = float(log.diode.slope(NOISE_CURRENT_A))
     emit("noise_slope_mv", 1e3 * slope)
     emit("noise_pct", noise.ratio_pct(noise.total, slope))
@@ -242,6 +247,10 @@ def main():
     emit("ota_noise_pct", noise.ratio_pct(noise.ota, slope))
     emit("gain_noise_pct", noise.ratio_pct(noise.gain, slope))
     emit("shot_pct", noise.ratio_pct(noise.shot, slope))
+
+    # share of the band's noise power by device group
+    for name, share in noise.budget(ota_shares).items():
+        emit(f"share_{name.replace(' ', '_')}_pct", share)
     np.savetxt(folders[corner_temp] / "model_noise.txt",
                np.column_stack([noise.frequency, noise.diodes, noise.ota, noise.gain, noise.shot]),
                header="frequency diodes ota gain shot", comments="")

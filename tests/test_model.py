@@ -3,8 +3,11 @@ import math
 import numpy as np
 import pytest
 
-from eldlogratio import model, tester
+from pathlib import Path
 
+from eldlogratio import model, tables, tester
+
+CASES = Path(__file__).parent / "cases"
 N = 1.22
 SPEC = 2e-6
 V0 = 0.45
@@ -138,3 +141,40 @@ def test_noise_outside_the_band_fails():
     noise = model.noise(frequency, 20e-9, diode(i_spec=1.0), flat, flat, flat, flat)
     with pytest.raises(ValueError, match="span"):
         noise.ratio_pct(noise.total, 0.03)
+
+
+def test_noise_groups_of_known_devices():
+    shares = model.noise_groups(tables.read_raw(CASES / "noise_devices.raw"))
+    # 3 uV against 4 uV at 10 Hz: 9/25.01 and 16/25.01 of the power, and a little resistor
+    assert shares["input pair"][0] == pytest.approx(9 / 25.01, rel=1e-6)
+    assert shares["folding sources"][0] == pytest.approx(16 / 25.01, rel=1e-6)
+    assert shares["cmfb"][0] == pytest.approx(0.01 / 25.01, rel=1e-6)
+    assert sum(share[2] for share in shares.values()) == pytest.approx(1.0)
+
+
+def test_device_outside_every_group_fails():
+    vectors = tables.read_raw(CASES / "noise_devices.raw")
+    vectors["onoise_n.xspare.xm9.nsg13_lv_nmos"] = vectors.pop("onoise_n.xota.xm1.nsg13_lv_nmos")
+    with pytest.raises(ValueError, match="xspare"):
+        model.noise_groups(vectors)
+
+
+def test_devices_that_miss_the_output_noise_fail():
+    vectors = tables.read_raw(CASES / "noise_devices.raw")
+    vectors["onoise_spectrum"] = 2 * vectors["onoise_spectrum"]
+    with pytest.raises(ValueError, match="add up"):
+        model.noise_groups(vectors)
+
+
+def test_budget_splits_the_band_power():
+    frequency = np.logspace(0, 4, 81)
+    flat = np.ones_like(frequency)
+    # equal white densities of the transdiodes and the gain stage
+    noise = model.noise(frequency, 20e-9, diode(i_spec=1.0), 0.5e-12 * flat, 2e-12 * flat, 1e-12 * flat, flat)
+    whole = noise.budget({"ota": flat})
+    assert whole["transdiodes"] == pytest.approx(whole["gain stage"], rel=1e-9)
+    assert sum(whole.values()) == pytest.approx(100.0, rel=1e-9)
+    budget = noise.budget({"input pair": 0.25 * flat, "folding sources": 0.75 * flat})
+    assert budget["input pair"] == pytest.approx(0.25 * whole["ota"], rel=1e-9)
+    assert budget["folding sources"] == pytest.approx(3 * budget["input pair"], rel=1e-9)
+    assert sum(budget.values()) == pytest.approx(100.0, rel=1e-9)

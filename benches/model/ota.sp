@@ -35,10 +35,13 @@ ac lin 1 0.01 0.01
 let gain = -real(v(logp) - v(logn))
 echo ota_gain = $&gain
 
-noise v(logp, logn) vdiff dec 20 5 2k
+* a summary point at every frequency keeps each device's share
+noise v(logp, logn) vdiff dec 20 5 2k 1
 setplot noise1
 set wr_singlescale
 set wr_vecnames
 wrdata ota_noise.txt inoise_spectrum
+set filetype=ascii
+write ota_devices.raw
 .endc
 .end
