@@ -12,13 +12,13 @@ C {ipin.sym} -400 -480 0 0 {name=p5 lab=cmfb}
 C {ipin.sym} -400 -450 0 0 {name=p6 lab=ibias}
 C {iopin.sym} -400 -420 0 0 {name=p7 lab=vdd}
 C {iopin.sym} -400 -390 0 0 {name=p8 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -600 0 0 {name=MPB l=100u w=4u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -600 0 0 {name=MPB l=130u w=5.2u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -630 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 -600 0 0 {name=l2 lab=ibias}
 C {lab_pin.sym} 20 -570 0 1 {name=l3 lab=ibias}
 C {lab_pin.sym} 20 -600 0 1 {name=l4 lab=vdd}
 T {100 nA diode, eight fingers of the 12.5 nA pmos unit} 40 -660 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -600 0 0 {name=MPT l=100u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -600 0 0 {name=MPT l=130u w=0.65u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -630 0 1 {name=l5 lab=vdd}
 C {lab_pin.sym} 180 -600 0 0 {name=l6 lab=ibias}
 C {lab_pin.sym} 220 -570 0 1 {name=l7 lab=nbias}
@@ -30,30 +30,30 @@ C {lab_pin.sym} 380 -600 0 0 {name=l10 lab=nbias}
 C {lab_pin.sym} 420 -570 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} 420 -600 0 1 {name=l12 lab=vss}
 T {nmos unit diode for the tail} 440 -660 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -600 0 0 {name=MPNC l=100u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -600 0 0 {name=MPNC l=130u w=0.65u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -630 0 1 {name=l13 lab=vdd}
 C {lab_pin.sym} 580 -600 0 0 {name=l14 lab=ibias}
 C {lab_pin.sym} 620 -570 0 1 {name=l15 lab=ncasc}
 C {lab_pin.sym} 620 -600 0 1 {name=l16 lab=vdd}
 T {pmos unit} 640 -660 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 -600 0 0 {name=MNCB l=150u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 -600 0 0 {name=MNCB l=100u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 -630 0 1 {name=l17 lab=ncasc}
 C {lab_pin.sym} 780 -600 0 0 {name=l18 lab=ncasc}
 C {lab_pin.sym} 820 -570 0 1 {name=l19 lab=vss}
 C {lab_pin.sym} 820 -600 0 1 {name=l20 lab=vss}
-T {weak diode lifts ncasc, so the sinks keep about 0.3 v} 840 -660 0 0 0.2 0.2 {}
+T {sets ncasc so that the sinks and their cascodes keep about 60 mV each at fast and vcm 0.47 v} 840 -660 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -600 0 0 {name=MNPC l=40u w=0.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 -630 0 1 {name=l21 lab=pcasc}
 C {lab_pin.sym} 980 -600 0 0 {name=l22 lab=nbias}
 C {lab_pin.sym} 1020 -570 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 1020 -600 0 1 {name=l24 lab=vss}
 T {nmos unit} 1040 -660 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -600 0 0 {name=MPCB l=60u w=0.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -600 0 0 {name=MPCB l=62u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -630 0 1 {name=l25 lab=vdd}
 C {lab_pin.sym} 1180 -600 0 0 {name=l26 lab=pcasc}
 C {lab_pin.sym} 1220 -570 0 1 {name=l27 lab=pcasc}
 C {lab_pin.sym} 1220 -600 0 1 {name=l28 lab=vdd}
-T {weaker than the unit, so the sources keep about 0.3 v} 1240 -660 0 0 0.2 0.2 {}
+T {sets pcasc so that the pair keeps over 60 mV at slow, 400 nA and vcm 0.51 v} 1240 -660 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -300 0 0 {name=M1 l=4u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -330 0 1 {name=l29 lab=fold_p}
 C {lab_pin.sym} -20 -300 0 0 {name=l30 lab=inx}
@@ -78,13 +78,13 @@ C {lab_pin.sym} 580 -300 0 0 {name=l42 lab=nbias}
 C {lab_pin.sym} 620 -270 0 1 {name=l43 lab=vss}
 C {lab_pin.sym} 620 -300 0 1 {name=l44 lab=vss}
 T {nmos unit, 12.5 nA tail} 640 -360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MP1 l=100u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MP1 l=130u w=0.65u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l45 lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=l46 lab=ibias}
 C {lab_pin.sym} 20 30 0 1 {name=l47 lab=fold_p}
 C {lab_pin.sym} 20 0 0 1 {name=l48 lab=vdd}
-T {pmos unit, 12.5 nA, long so that its gm and flicker stay near those of the pair} 40 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=MP2 l=100u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {pmos unit at 12.5 nA, long for a low gm and large for a low flicker} 40 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=MP2 l=130u w=0.65u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 1 {name=l49 lab=vdd}
 C {lab_pin.sym} 180 0 0 0 {name=l50 lab=ibias}
 C {lab_pin.sym} 220 30 0 1 {name=l51 lab=fold_n}
@@ -114,13 +114,13 @@ C {lab_pin.sym} 980 0 0 0 {name=l66 lab=ncasc}
 C {lab_pin.sym} 1020 30 0 1 {name=l67 lab=sink_n}
 C {lab_pin.sym} 1020 0 0 1 {name=l68 lab=vss}
 T {as mnc1} 1040 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=MS1 l=80u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=MS1 l=130u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 270 0 1 {name=l69 lab=sink_p}
 C {lab_pin.sym} -20 300 0 0 {name=l70 lab=cmfb}
 C {lab_pin.sym} 20 330 0 1 {name=l71 lab=vss}
 C {lab_pin.sym} 20 300 0 1 {name=l72 lab=vss}
-T {sink unit, 6.25 nA set by the cmfb} 40 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 300 0 0 {name=MS2 l=80u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {sink unit at 6.25 nA set by the cmfb, long and narrow for a low gm} 40 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 300 0 0 {name=MS2 l=130u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 270 0 1 {name=l73 lab=sink_n}
 C {lab_pin.sym} 180 300 0 0 {name=l74 lab=cmfb}
 C {lab_pin.sym} 220 330 0 1 {name=l75 lab=vss}

@@ -47,9 +47,9 @@ class Sheet:
         return "\n".join(self.lines) + "\n"
 
 
-PUNIT = dict(w="0.5u", l="100u", ng=1)
+PUNIT = dict(w="0.65u", l="130u", ng=1)
 NUNIT = dict(w="0.25u", l="40u", ng=1)
-SINK = dict(w="0.3u", l="80u", ng=1)
+SINK = dict(w="0.15u", l="130u", ng=1)
 
 
 def logota():
@@ -58,7 +58,7 @@ def logota():
                 ("ipin", "cmfb"), ("ipin", "ibias"), ("iopin", "vdd"), ("iopin", "vss")])
 
     # bias
-    sheet.mos(0, -600, "MPB", "p", "4u", "100u", 8, "ibias", "ibias", "vdd", "vdd",
+    sheet.mos(0, -600, "MPB", "p", "5.2u", "130u", 8, "ibias", "ibias", "vdd", "vdd",
               "100 nA diode, eight fingers of the 12.5 nA pmos unit")
     sheet.mos(200, -600, "MPT", "p", **PUNIT, d="nbias", g="ibias", s="vdd", b="vdd",
               text="pmos unit, long for a low gm")
@@ -66,12 +66,12 @@ def logota():
               text="nmos unit diode for the tail")
     sheet.mos(600, -600, "MPNC", "p", **PUNIT, d="ncasc", g="ibias", s="vdd", b="vdd",
               text="pmos unit")
-    sheet.mos(800, -600, "MNCB", "n", "0.15u", "150u", 1, "ncasc", "ncasc", "vss", "vss",
-              "weak diode lifts ncasc, so the sinks keep about 0.3 v")
+    sheet.mos(800, -600, "MNCB", "n", "0.15u", "100u", 1, "ncasc", "ncasc", "vss", "vss",
+              "sets ncasc so that the sinks and their cascodes keep about 60 mV each at fast and vcm 0.47 v")
     sheet.mos(1000, -600, "MNPC", "n", **NUNIT, d="pcasc", g="nbias", s="vss", b="vss",
               text="nmos unit")
-    sheet.mos(1200, -600, "MPCB", "p", "0.2u", "60u", 1, "pcasc", "pcasc", "vdd", "vdd",
-              "weaker than the unit, so the sources keep about 0.3 v")
+    sheet.mos(1200, -600, "MPCB", "p", "0.4u", "62u", 1, "pcasc", "pcasc", "vdd", "vdd",
+              "sets pcasc so that the pair keeps over 60 mV at slow, 400 nA and vcm 0.51 v")
 
     # input pair and tail
     sheet.mos(0, -300, "M1", "n", "20u", "4u", 4, "fold_p", "inx", "tail", "vss",
@@ -84,7 +84,7 @@ def logota():
 
     # folding sources
     sheet.mos(0, 0, "MP1", "p", **PUNIT, d="fold_p", g="ibias", s="vdd", b="vdd",
-              text="pmos unit, 12.5 nA, long so that its gm and flicker stay near those of the pair")
+              text="pmos unit at 12.5 nA, long for a low gm and large for a low flicker")
     sheet.mos(200, 0, "MP2", "p", **PUNIT, d="fold_n", g="ibias", s="vdd", b="vdd", text="as mp1")
 
     # cascodes
@@ -97,7 +97,7 @@ def logota():
 
     # output sinks
     sheet.mos(0, 300, "MS1", "n", **SINK, d="sink_p", g="cmfb", s="vss", b="vss",
-              text="sink unit, 6.25 nA set by the cmfb")
+              text="sink unit at 6.25 nA set by the cmfb, long and narrow for a low gm")
     sheet.mos(200, 300, "MS2", "n", **SINK, d="sink_n", g="cmfb", s="vss", b="vss", text="as ms1")
 
     # output loads
@@ -132,7 +132,7 @@ def logcmfb():
               "as mca1")
 
     # control diode
-    sheet.mos(800, -300, "MCD", "n", "0.6u", "80u", 2, "cmfb", "cmfb", "vss", "vss",
+    sheet.mos(800, -300, "MCD", "n", "0.3u", "130u", 2, "cmfb", "cmfb", "vss", "vss",
               "two sink units, so each sink takes half of 12.5 nA")
     return sheet
 
