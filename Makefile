@@ -91,12 +91,15 @@ function-mismatch: all
 	signoff sim signoff/eldlogratio.toml function --corner slow --samples 30
 	$(PYTHON) doc/samples.py build/signoff/eldlogratio.sim.function/spec/function
 
+# each crossing runs the whole circuit, then the operating point with vcm, inx and the margins
 crossings: all
-	signoff sim signoff/eldlogratio.toml function --corner fast --at vdd=1.08
-	signoff sim signoff/eldlogratio.toml function --corner slow --at temp=70
-	signoff sim signoff/eldlogratio.toml function --corner slow --at vdd=1.32
-	signoff sim crossings/eldlogratio.toml function --corner fast_wcs
-	signoff sim crossings/eldlogratio.toml function --corner slow_bcs
+	for bench in function stability; do \
+		signoff sim signoff/eldlogratio.toml $$bench --corner fast --at vdd=1.08 || exit 1; \
+		signoff sim signoff/eldlogratio.toml $$bench --corner slow --at temp=70 || exit 1; \
+		signoff sim signoff/eldlogratio.toml $$bench --corner slow --at vdd=1.32 || exit 1; \
+		signoff sim crossings/eldlogratio.toml $$bench --corner fast_wcs || exit 1; \
+		signoff sim crossings/eldlogratio.toml $$bench --corner slow_bcs || exit 1; \
+	done
 
 # gain stage alone from a supply ramp at typical; GAIN_CELLS may name other netlists of gainamp and gaindivider
 GAIN_CELLS ?= build/xschem/gainamp.spice build/xschem/gaindivider.spice

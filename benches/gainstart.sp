@@ -12,14 +12,15 @@ eldlogratio gain stage alone from a supply ramp, inputs held low and then releas
 vdd vdd 0 dc {vdd} pwl(0 0 100u {vdd})
 iiref vdd iref 1u
 vtest test 0 0
-xbias iref ilog igain itest test vdd vcm vdd 0 bias
+xbias iref ilog igain itest test vdd vcm vcm vdd 0 bias
 vilog vdd ilog 0
 vitest vdd itest 0
 
 * log-stage outputs held near 0.15 V, as while the log ota slews its 10 pF
-* loads after power-up, then released to vcm with 20 mV between them
-vlogp logp_source 0 dc 0.15 pwl(0 0 100u 0.15 1m 0.15 1.05m {0.45*vdd + 0.01})
-vlogn logn_source 0 dc 0.15 pwl(0 0 100u 0.15 1m 0.15 1.05m {0.45*vdd - 0.01})
+* loads after power-up, then released to vcm (0.484 V at typical) with 20 mV
+* between them
+vlogp logp_source 0 dc 0.15 pwl(0 0 100u 0.15 1m 0.15 1.05m 0.494)
+vlogn logn_source 0 dc 0.15 pwl(0 0 100u 0.15 1m 0.15 1.05m 0.474)
 rlogp logp_source logp 100k
 rlogn logn_source logn 100k
 clogp logp 0 10p

@@ -3,9 +3,10 @@ logstage alone, response to Iy at Iy = Ix = 20 nA
 vdd vdd 0 {vdd}
 vcathode cathode 0 {vdd}
 
-* bias as the bias block delivers it: 100 nA drawn from ibias, vcm at 0.45 vdd
+* bias as the bias block delivers it: 100 nA drawn from ibias, and vcm, which
+* lies within 0.481 V to 0.494 V at the three corners
 iilog ibias 0 100n
-vcm vcm 0 {0.45*vdd}
+vcm vcm 0 0.487
 
 * bench photodiodes
 ipdx cathode inx 20n

@@ -18,7 +18,10 @@ xtest_comp test_b control vdd 0 sg13g2_inv_1
 xenable_true enable_true control vdd 0 sg13g2_buf_1
 xenable_comp enable_b control vdd 0 sg13g2_inv_1
 
-xbias iref ilog igain itest test_true test_b vcm vdd 0 bias
+* vcm follower in the bias block, broken at its feedback input
+xbias iref ilog igain itest test_true test_b vcm vcm_sense vdd 0 bias
+vinj_vcm vcm_sense vcm dc 0 ac 0
+iinj_vcm 0 vcm dc 0 ac 0
 xtestpath pdx pdy inx iny test_true test_b enable_true enable_b enable_true enable_b enable_true enable_b
 + itest vcm vdd 0 testpath
 
@@ -93,6 +96,18 @@ foreach case 1 2 3
     echo tail_margin_mv = $&tail_margin_mv
     echo source_margin_mv = $&source_margin_mv
     echo sink_margin_mv = $&sink_margin_mv
+  end
+  if $case = 1
+    alter vinj_vcm acmag = 1
+    ac dec 40 1 100meg
+    let vxp = v(vcm)
+    wrdata vcm_se_{$name}_v.txt vxp
+    alter vinj_vcm acmag = 0
+    alter iinj_vcm acmag = 1
+    ac dec 40 1 100meg
+    let ivp = i(vinj_vcm)
+    wrdata vcm_se_{$name}_i.txt ivp
+    alter iinj_vcm acmag = 0
   end
   foreach number $loops
     if $number = 1

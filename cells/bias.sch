@@ -11,8 +11,9 @@ C {iopin.sym} -400 90 0 0 {name=p4 lab=itest}
 C {ipin.sym} -400 120 0 0 {name=p5 lab=test}
 C {ipin.sym} -400 150 0 0 {name=p6 lab=test_b}
 C {opin.sym} -400 180 0 0 {name=p7 lab=vcm}
-C {iopin.sym} -400 210 0 0 {name=p8 lab=vdd}
-C {iopin.sym} -400 240 0 0 {name=p9 lab=vss}
+C {ipin.sym} -400 210 0 0 {name=p8 lab=vcm_sense}
+C {iopin.sym} -400 240 0 0 {name=p9 lab=vdd}
+C {iopin.sym} -400 270 0 0 {name=p10 lab=vss}
 
 T {reference and its copies} -20 -120 0 0 0.4 0.4 {}
 
@@ -224,7 +225,7 @@ C {lab_pin.sym} 2100 2070 0 1 {name=l103 lab=lower_15}
 C {lab_pin.sym} 2100 2130 0 1 {name=l104 lab=vss}
 
 T {vcm buffer} -20 2380 0 0 0.4 0.4 {}
-T {the gain stage couples about 50 fF from vdd into vcm, so the divider's 5.2 M cannot drive vcm itself} -20 2430 0 0 0.15 0.15 {}
+T {the gain stage couples about 50 fF from vdd into vcm, so the divider's 5.2 M cannot drive vcm itself. the follower's feedback input is the port vcm_sense, which the level above ties to vcm, so that the stability bench can break the loop there} -20 2430 0 0 0.15 0.15 {}
 
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 2500 0 0 {name=MPIN1 l=2u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2470 0 1 {name=l105 lab=buffer_tail}
@@ -235,7 +236,7 @@ T {weak inversion for the most gm at 250 nA, well on the tail to keep vdd off th
 
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 2500 0 0 {name=MPIN2 l=2u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 2470 0 1 {name=l109 lab=buffer_tail}
-C {lab_pin.sym} 380 2500 0 0 {name=l110 lab=vcm}
+C {lab_pin.sym} 380 2500 0 0 {name=l110 lab=vcm_sense}
 C {lab_pin.sym} 420 2530 0 1 {name=l111 lab=vcm}
 C {lab_pin.sym} 420 2500 0 1 {name=l112 lab=buffer_tail}
 T {same as its pair} 380 2550 0 0 0.15 0.15 {}

@@ -12,7 +12,7 @@ E {}
 
 PINS = [
     ("iopin", "iref"), ("iopin", "ilog"), ("iopin", "igain"), ("iopin", "itest"),
-    ("ipin", "test"), ("ipin", "test_b"), ("opin", "vcm"),
+    ("ipin", "test"), ("ipin", "test_b"), ("opin", "vcm"), ("ipin", "vcm_sense"),
     ("iopin", "vdd"), ("iopin", "vss"),
 ]
 
@@ -117,10 +117,11 @@ for k in range(28):
 
 lines.append("")
 lines.append("T {vcm buffer} -20 2380 0 0 0.4 0.4 {}")
-note(-20, 2430, "the gain stage couples about 50 fF from vdd into vcm, so the divider's 5.2 M cannot drive vcm itself")
+note(-20, 2430, "the gain stage couples about 50 fF from vdd into vcm, so the divider's 5.2 M cannot drive vcm itself. "
+     "the follower's feedback input is the port vcm_sense, which the level above ties to vcm, so that the stability bench can break the loop there")
 mos("pmos", "MPIN1", 0, 2500, "buffer_load", "tap", "buffer_tail", "buffer_tail", "10u", "2u", 2,
     "weak inversion for the most gm at 250 nA, well on the tail to keep vdd off the tap")
-mos("pmos", "MPIN2", 400, 2500, "vcm", "vcm", "buffer_tail", "buffer_tail", "10u", "2u", 2,
+mos("pmos", "MPIN2", 400, 2500, "vcm", "vcm_sense", "buffer_tail", "buffer_tail", "10u", "2u", 2,
     "same as its pair")
 mos("nmos", "MNLOAD1", 0, 2800, "buffer_load", "buffer_load", "vss", "vss", "2u", "10u", 1,
     "mirror load, long for low offset")

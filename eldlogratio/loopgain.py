@@ -18,7 +18,12 @@ def tian(vx, i2):
 
 
 def mode(plus, minus, kind):
-    """Half-difference (differential) or half-sum (common mode) of two sides."""
+    """Half-difference (differential) or half-sum (common mode) of two sides.
+
+    A single-ended loop (se) has one side only, and minus is not read.
+    """
+    if kind == "se":
+        return np.asarray(plus)
     if kind == "dm":
         return (np.asarray(plus) - np.asarray(minus)) / 2.0
     if kind == "cm":

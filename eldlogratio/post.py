@@ -152,10 +152,11 @@ def loop_gain(folder, stem, kind):
     frequency = column(first, "frequency")
     if not np.allclose(frequency, column(second, "frequency")):
         raise ValueError(f"{stem}: the two injections differ in frequency")
-    vx = loopgain.mode(column(first, "vxp"), column(first, "vxn"), kind)
+    single = kind == "se"
+    vx = loopgain.mode(column(first, "vxp"), None if single else column(first, "vxn"), kind)
 
     # the deck reads i(vinj), which flows from the load into the driver
-    i2 = -loopgain.mode(column(second, "ivp"), column(second, "ivn"), kind)
+    i2 = -loopgain.mode(column(second, "ivp"), None if single else column(second, "ivn"), kind)
     return np.real(frequency), loopgain.tian(vx, i2)
 
 
@@ -169,6 +170,7 @@ def stability(folder):
         "pm_log_cm_deg": ("log", "cm"),
         "pm_gain_deg": ("gain", "dm"),
         "pm_gain_cm_deg": ("gain", "cm"),
+        "pm_vcm_deg": ("vcm", "se"),
     }
     for figure, (loop, kind) in loops.items():
         stems = sorted(path.name[:-6] for path in folder.glob(f"{loop}_{kind}_*_v.txt"))

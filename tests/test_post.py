@@ -199,6 +199,25 @@ def loop_files(path, stem, kind, gain, pole_hz, second_pole_hz):
     return loop, frequency
 
 
+def single_loop_files(path, stem, gain, pole_hz, second_pole_hz):
+    frequency = np.logspace(0, 8, 321)
+    s = 2j * np.pi * frequency
+    loop = gain / ((1 + s / (2 * np.pi * pole_hz)) * (1 + s / (2 * np.pi * second_pole_hz)))
+    vx = -loop / (1 + loop)
+    i2 = 1 / (1 + 1e9 * loop)
+    write_table(path / f"{stem}_v.txt", ["frequency", "vxp", "vxp"], [frequency, vx.real, vx.imag])
+    write_table(path / f"{stem}_i.txt", ["frequency", "ivp", "ivp"], [frequency, -i2.real, -i2.imag])
+
+
+@pytest.mark.parametrize("second_pole_hz, low, high", [(1e6, 50, 55), (1e7, 80, 86)])
+def test_single_ended_loop_margin(tmp_path, second_pole_hz, low, high):
+    # 1 MHz of gain-bandwidth against a second pole at 1 MHz or 10 MHz
+    single_loop_files(tmp_path, "vcm_se_a", 1e3, 1e3, second_pole_hz)
+    margin, crossover = post.loop_margin(tmp_path, "vcm_se_a", "se")
+    assert low < margin < high
+    assert 0.5e6 < crossover < 1.1e6
+
+
 def test_stability_takes_the_worst_case_of_each_loop(tmp_path, capsys):
     # a second pole at the gain-bandwidth gives about 52 degrees, ten
     # times above it about 84 degrees
@@ -208,6 +227,7 @@ def test_stability_takes_the_worst_case_of_each_loop(tmp_path, capsys):
     loop_files(tmp_path, "gain_dm_a", "dm", 1e4, 10.0, 1e6)
     loop_files(tmp_path, "gain_cm_a", "cm", 1e4, 10.0, 1e5)
     loop_files(tmp_path, "gain_cm_b", "cm", 1e4, 10.0, 1e6)
+    single_loop_files(tmp_path, "vcm_se_a", 1e3, 1e3, 1e6)
     post.stability(tmp_path)
     found = figures(capsys)
     assert found["pm_log_deg"] == pytest.approx(found["log_dm_low_deg"])
@@ -215,6 +235,7 @@ def test_stability_takes_the_worst_case_of_each_loop(tmp_path, capsys):
     assert 45 < found["pm_log_deg"] < 55
     assert found["pm_gain_cm_deg"] == pytest.approx(found["gain_cm_a_deg"])
     assert found["pm_gain_deg"] > 80
+    assert found["pm_vcm_deg"] == pytest.approx(found["vcm_se_a_deg"])
 
 
 def test_stability_missing_loop_fails(tmp_path):
