@@ -10,7 +10,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all python netlists rtl gds layout-png test function plots conformance-mismatch crossings layout-rules function-mismatch gain-startup flow
+.PHONY: all python netlists rtl gds layout-png test function plots conformance-mismatch crossings layout-rules function-mismatch gain-startup flow sampling
 all: python netlists rtl gds
 
 python: $(VENV)/ready
@@ -86,6 +86,13 @@ conformance-mismatch: all
 	signoff sim signoff/eldlogratio.toml conformance --corner tt --samples 30
 	signoff sim signoff/eldlogratio.toml conformance --corner slow --samples 30
 	signoff sim signoff/eldlogratio.toml conformance --corner fast --samples 30
+
+# the adc's sampling capacitors switched onto the outputs, at Iy 20 nA and 400 nA against 125 nA
+sampling: all
+	for corner in tt slow fast; do \
+		signoff sim signoff/eldlogratio.toml sampling --corner $$corner || exit 1; \
+		signoff sim signoff/eldlogratio.toml sampling --corner $$corner --at iy=400n || exit 1; \
+	done
 
 function-mismatch: all
 	signoff sim signoff/eldlogratio.toml function --corner slow --samples 30

@@ -96,6 +96,8 @@ foreach case 1 2 3
     echo tail_margin_mv = $&tail_margin_mv
     echo source_margin_mv = $&source_margin_mv
     echo sink_margin_mv = $&sink_margin_mv
+    let branch_na = 1e9 * abs(@n.xota.xms1.nsg13_lv_nmos[ids])
+    echo branch_na = $&branch_na
   end
   if $case = 1
     alter vinj_vcm acmag = 1

@@ -224,6 +224,8 @@ def ripple(folder):
             emit(f"{prefix}error_{at / 1e3:g}k_pct", error)
             if not prefix:
                 quiet.append(error)
+                for node in ("vcm", "inx"):
+                    emit(f"{node}_transfer_{at / 1e3:g}k_vv", spectra.magnitude_at(frequency, column(table, f"{node}_ripple"), at))
     emit("ripple_pct", max(quiet))
 
 

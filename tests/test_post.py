@@ -249,8 +249,13 @@ def ripple_files(path, quiet, cathode, slope=SLOPE):
     frequency = np.logspace(2, 5, 61)
     for stem, scale in (("ripple", quiet), ("ripple_cathode", cathode)):
         transfer = scale * 1j * frequency / 1e3
-        write_table(path / f"{stem}.txt", ["frequency", "frequency", "supply", "supply"],
-                    [frequency, np.zeros_like(frequency), transfer.real, transfer.imag])
+        names = ["frequency", "frequency", "supply", "supply"]
+        columns = [frequency, np.zeros_like(frequency), transfer.real, transfer.imag]
+        if stem == "ripple":
+            names += ["vcm_ripple", "vcm_ripple", "inx_ripple", "inx_ripple"]
+            columns += [1e-4 * np.ones_like(frequency), np.zeros_like(frequency), 3e-3 * np.ones_like(frequency),
+                        np.zeros_like(frequency)]
+        write_table(path / f"{stem}.txt", names, columns)
     (path / "slope.txt").write_text(f"slope {slope}\n")
 
 
@@ -264,6 +269,8 @@ def test_ripple_known_transfer(tmp_path, capsys):
     assert found["error_10k_pct"] == pytest.approx(100 * np.expm1(2e-4 / SLOPE), rel=1e-3)
     assert found["ripple_pct"] == pytest.approx(found["error_10k_pct"])
     assert found["cathode_transfer_1k_vv"] == pytest.approx(0.5, rel=1e-3)
+    assert found["vcm_transfer_10k_vv"] == pytest.approx(1e-4, rel=1e-6)
+    assert found["inx_transfer_1k_vv"] == pytest.approx(3e-3, rel=1e-6)
 
 
 def test_ripple_takes_the_worse_frequency_in_either_order(tmp_path, capsys):
@@ -271,8 +278,9 @@ def test_ripple_takes_the_worse_frequency_in_either_order(tmp_path, capsys):
     for stem in ("ripple", "ripple_cathode"):
         # falling with frequency, so 1 kHz is the worse point
         transfer = 0.05 / (1 + 1j * frequency / 1e3)
-        write_table(tmp_path / f"{stem}.txt", ["frequency", "frequency", "supply", "supply"],
-                    [frequency, np.zeros_like(frequency), transfer.real, transfer.imag])
+        write_table(tmp_path / f"{stem}.txt", ["frequency", "frequency", "supply", "supply", "vcm_ripple", "inx_ripple"],
+                    [frequency, np.zeros_like(frequency), transfer.real, transfer.imag, 0.01 * transfer.real,
+                     0.01 * transfer.real])
     (tmp_path / "slope.txt").write_text(f"slope {SLOPE}\n")
     post.ripple(tmp_path)
     found = figures(capsys)
@@ -297,7 +305,8 @@ def test_ripple_garbled_slope_fails(tmp_path):
 def test_ripple_short_sweep_fails(tmp_path):
     frequency = np.logspace(2, 3.5, 31)
     for stem in ("ripple", "ripple_cathode"):
-        write_table(tmp_path / f"{stem}.txt", ["frequency", "supply"], [frequency, 0.01 * np.ones_like(frequency)])
+        write_table(tmp_path / f"{stem}.txt", ["frequency", "supply", "vcm_ripple", "inx_ripple"],
+                    [frequency] + [0.01 * np.ones_like(frequency)] * 3)
     (tmp_path / "slope.txt").write_text(f"slope {SLOPE}\n")
     with pytest.raises(ValueError, match="10000"):
         post.ripple(tmp_path)
