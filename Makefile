@@ -10,7 +10,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all python netlists rtl gds layout-png test function plots conformance-mismatch crossings layout-rules function-mismatch gain-startup flow sampling
+.PHONY: all python netlists rtl gds layout-png test function plots conformance-mismatch crossings layout-rules function-mismatch gain-startup flow sampling supply-mismatch
 all: python netlists rtl gds
 
 python: $(VENV)/ready
@@ -93,6 +93,9 @@ sampling: all
 		signoff sim signoff/eldlogratio.toml sampling --corner $$corner || exit 1; \
 		signoff sim signoff/eldlogratio.toml sampling --corner $$corner --at iy=400n || exit 1; \
 	done
+
+supply-mismatch: all
+	signoff sim signoff/eldlogratio.toml ripple --corner tt --samples 30
 
 function-mismatch: all
 	signoff sim signoff/eldlogratio.toml function --corner slow --samples 30

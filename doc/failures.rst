@@ -386,3 +386,112 @@ bottom as well. The two shorter sizes were run on bench wide alone, and the
 75 um by 0.25 um device of the trade above missed the noise row at slow. The
 transdiodes stay at 100 um by 1 um, and the row stays unmet in
 ``signoff/pending`` with the built figure and the best one.
+
+vcm followed the supply
+-----------------------
+
+With vcm at 0.45·VDD, VDD reached outp − outn with 0.235 V/V at 1 kHz at
+Iy 20 nA and Ix 125 nA (bench ``ripple``, typical, log stage extracted),
+0.95 % in ratio for 10 mV of ripple. The log stage's common-mode loop
+carried vcm to logp and logn, the input nodes followed, and the photodiode
+capacitance drew displacement currents that do not cancel when Ix differs
+from Iy. vcm is now a fixed fraction of the reference diode's gate voltage,
+buffered, and the ripple row reads 0.033 % at typical. Four ways of making
+that level failed first, each in a scratch deck of the whole front end on
+its schematic leaves:
+
+- A diode near its zero-temperature-coefficient current fed through a PMOS
+  mirror. The diode's gate sits near 0.85 V, which leaves the mirror almost
+  no drain voltage at 1.08 V, and vcm followed VDD with 1.5e-2 V/V at
+  typical and 0.12 V/V at slow, 70 C and 1.08 V. The reference current now
+  runs that diode itself, so the iref pin sits at 0.85 V to 0.96 V.
+- The divider tap driving vcm directly. About 50 fF inside the gain stage
+  couples VDD into vcm, and the tap's 5 MOhm let it through with 1.0e-2 V/V
+  at 10 kHz. A PMOS-input follower now drives vcm.
+- A replica of the transdiodes, so that inx stays at one level. vcm then
+  rises to 0.63 V to 0.67 V at fast, and at 70 C and 1.08 V on a fast die
+  the log input pair went 72 mV to 117 mV into triode and outn reached
+  0.906 V.
+- A reference family 1 um wide. Its gate leakage took 89 nA of the 1 uA at
+  fast and 70 C.
+
+The log and test sinks moved to a second diode with a low gate voltage,
+because the reference diode's gate is too high for their drains.
+
+Noise target out of reach at slow
+---------------------------------
+
+The noise row read 0.0776 % at slow against its 0.08 % limit, and the
+target is 0.07 % at every corner. The model's budget by device group at
+slow (bench ``model``) gave the OTA's folding sources 24.7 % of the noise
+power, its sinks 12.9 %, its input pair 19.4 %, the transdiodes 19.6 % and
+the gain stage 23.2 %. Splitting each device's noise into flicker and
+channel thermal noise (scratch ``.noise`` decks on the schematic leaves)
+showed that the sources' noise is about three quarters thermal, which only
+a lower g_m can cut, and a lower g_m at 12.5 nA needs a larger V_DSsat. At
+slow with Iy = Ix = 400 nA and vcm at 0.51 V, the sources and the input pair
+share about 116 mV of spare drain voltage, of which the pair needs 60 mV.
+
+Attempts, all at slow on the schematic leaves:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Noise at slow
+     - Why it was not kept
+   * - sinks 0.15 um by 160 um, or 0.3 um by 240 um
+     - 0.0751 %, 0.0743 %
+     - alone they leave the sources untouched
+   * - PMOS unit 0.5 um by 200 um
+     - 0.0744 %
+     - the sources' and the CMFB tails' V_DSsat grow with the pair's
+       headroom already spent
+   * - sources at lower W/L on a diode of their own (0.25 um to 1 um by
+       200 um to 400 um)
+     - 0.0716 % to 0.0736 %
+     - V_DSsat of 0.27 V to 0.35 V leaves the pair 51 mV down to −22 mV
+   * - PMOS unit 0.75 um by 150 um, sinks 0.2 um by 150 um, MPCB
+       1 um by 150 um
+     - 0.0740 %
+     - the pair keeps 59 mV, under its 60 mV target
+   * - PMOS unit 0.65 um by 130 um, sinks 0.15 um by 130 um, MPCB
+       0.4 um by 62 um (built)
+     - 0.0744 %
+     - kept: 66 mV for the pair at vcm 0.51 V, 45 mV for the sources
+
+The built change gives 0.0701 % at typical, 0.0745 % at slow and 0.0683 %
+at fast in the whole run (log stage extracted), so the target is met at
+fast alone. Removing every remaining flicker source of the sources and the
+sinks would give about 0.072 % at slow. What is left lies in the gain
+stage, the transdiodes and the input pair's thermal noise, which this
+change does not touch.
+
+Cascoded gain-stage pairs undid a cancellation
+----------------------------------------------
+
+The gain stage, driven alone at the operating point of Iy 20 nA and Ix
+125 nA, turned VDD into 0.0097 V/V at outp − outn at typical, because the
+drains of its four input devices follow VDD and their drain conductances
+differ at that point. NMOS cascodes on those drains, with the Miller
+capacitors returned to the cascode sources and 8 um output devices, cut
+this to 0.0006 V/V at every corner and raised pm_gain to 75.6 degrees at
+fast. In the whole front end the ripple row then read 0.068 % at typical
+and 0.070 % at slow instead of 0.033 % and 0.027 %, and 0.066 % to 0.072 %
+over 30 mismatch samples at typical. The log stage's own error, which comes
+from the inputs' common-mode ripple through the photodiode capacitance, has
+the opposite sign to the gain stage's, and the two largely cancel in the
+built circuit, also under mismatch. The cascodes were not kept. The
+tracking row would also have moved from 1.56 % to 2.2 %.
+
+Gain-pair fault no longer caught
+--------------------------------
+
+The planted fault that gives the gain stage's signal pair a tenth of its
+area raised the model's noise at slow to 0.0817 %, 2 % over the limit. After
+the OTA's noise was lowered it reads 0.0785 % there, and at typical the
+OTA's block run under the fault fails to find an operating point, which is
+no catch. The design was not made noisier for the fault's sake. The fault
+stays in the configuration as a listed miss in ``signoff/pending``, and a
+second fault, the log OTA's input pair entered with a tenth of its length,
+moves the model's noise to 0.0833 % at slow.

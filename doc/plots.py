@@ -1,9 +1,9 @@
 """Datasheet curves from a sign-off run folder.
 
 python3 doc/plots.py build/signoff/eldlogratio/spec writes function_tt.png,
-transfer.png, noise.png and loops.png beside this script, from the runs of
-benches function, conformance, model, noise and stability of one whole
-`signoff run`.
+transfer.png, noise.png, loops.png and supply.png beside this script, from the
+runs of benches function, conformance, model, noise, stability and ripple of
+one whole `signoff run`.
 """
 
 import sys
@@ -127,7 +127,8 @@ def loops_plot(run):
     folder = run / "stability" / "tt_iph_20n"
     figure, (magnitude, phase) = plt.subplots(2, 1, figsize=(6, 4.8), sharex=True)
     loops = (("log_dm_iph", "dm", "log loop"), ("log_cm_iph", "cm", "log CMFB"),
-             ("gain_dm_iph", "dm", "gain loop"), ("gain_cm_iph", "cm", "gain CMFB"))
+             ("gain_dm_iph", "dm", "gain loop"), ("gain_cm_iph", "cm", "gain CMFB"),
+             ("vcm_se_iph", "se", "vcm follower"))
     for stem, kind, label in loops:
         frequency, loop = post.loop_gain(folder, stem, kind)
         margin, crossover = loopgain.phase_margin(frequency, loop)
@@ -149,12 +150,32 @@ def loops_plot(run):
     figure.savefig(OUT / "loops.png", dpi=80)
 
 
+def supply_plot(run):
+    figure, axis = plt.subplots(figsize=(6, 3.6))
+    for corner in CORNERS:
+        folder = run / "ripple" / corner
+        slope = post.read_slope(folder)
+        for stem, style, label in (("ripple", "-", "cathodes on a quiet supply"), ("ripple_cathode", ":", "cathodes on VDD")):
+            table = read_table(folder / f"{stem}.txt")
+            error = 100 * np.expm1(post.RIPPLE_V * np.abs(table["supply"]) / slope)
+            axis.loglog(np.real(table["frequency"]), error, style, color=COLOURS[corner], lw=1,
+                        label=f"{corner}, {label}")
+    axis.axhline(0.1, color="0.5", lw=0.8)
+    axis.set_xlabel("frequency of 10 mV on VDD (Hz)")
+    axis.set_ylabel("ratio error amplitude (%)")
+    axis.set_title("supply rejection at Iy 20 nA, Ix 125 nA, log stage extracted", fontsize=9)
+    axis.legend(fontsize=7, ncol=2)
+    figure.tight_layout()
+    figure.savefig(OUT / "supply.png", dpi=80)
+
+
 def main():
     run = Path(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/eldlogratio/spec")
     function_plot(run)
     transfer_plot(run)
     noise_plot(run)
     loops_plot(run)
+    supply_plot(run)
 
 
 if __name__ == "__main__":
