@@ -31,12 +31,12 @@ C {lab_pin.sym} 420 30 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 420 0 0 1 {name=l8 lab=vss}
 T {1 uA, shorter than the diode by the share that the divider and gate leakage take} 380 50 0 0 0.15 0.15 {}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=MNFEED l=318u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=MNFEED l=185u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 1 {name=l9 lab=feed_gate}
 C {lab_pin.sym} 780 0 0 0 {name=l10 lab=iref}
 C {lab_pin.sym} 820 30 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} 820 0 0 1 {name=l12 lab=vss}
-T {130 nA, eight and a half gain copies long for 100 nA in mnlog, its gate leaks about 19 nA at fast} 780 50 0 0 0.15 0.15 {}
+T {130 nA, narrower than the diode so that its gate leaks a third as much at fast, which holds mnlog within 3 % of 100 nA} 780 50 0 0 0.15 0.15 {}
 
 T {pmos feed} -20 280 0 0 0.4 0.4 {}
 

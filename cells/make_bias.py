@@ -69,8 +69,8 @@ mos("nmos", "MNREF", 0, 0, "iref", "iref", "vss", "vss", "0.5u", "40u", 1,
     "1 uA less the divider and gate leakage, narrow and long so that slow cold and fast hot dies give nearly one gate voltage")
 mos("nmos", "MNGAIN", 400, 0, "igain", "iref", "vss", "vss", "0.5u", "37.8u", 1,
     "1 uA, shorter than the diode by the share that the divider and gate leakage take")
-mos("nmos", "MNFEED", 800, 0, "feed_gate", "iref", "vss", "vss", "0.5u", "318u", 1,
-    "130 nA, eight and a half gain copies long for 100 nA in mnlog, its gate leaks about 19 nA at fast")
+mos("nmos", "MNFEED", 800, 0, "feed_gate", "iref", "vss", "vss", "0.3u", "185u", 1,
+    "130 nA, narrower than the diode so that its gate leaks a third as much at fast, which holds mnlog within 3 % of 100 nA")
 
 lines.append("")
 lines.append("T {pmos feed} -20 280 0 0 0.4 0.4 {}")
