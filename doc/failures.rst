@@ -460,9 +460,9 @@ Attempts, all at slow on the schematic leaves:
      - 0.0744 %
      - kept: 66 mV for the pair at vcm 0.51 V, 45 mV for the sources
 
-The built change gives 0.0701 % at typical, 0.0745 % at slow and 0.0683 %
+The built change gives 0.0697 % at typical, 0.0750 % at slow and 0.0662 %
 at fast in the whole run (log stage extracted), so the target is met at
-fast alone. Removing every remaining flicker source of the sources and the
+typical and fast. Removing every remaining flicker source of the sources and the
 sinks would give about 0.072 % at slow. What is left lies in the gain
 stage, the transdiodes and the input pair's thermal noise, which this
 change does not touch.
@@ -489,9 +489,10 @@ Gain-pair fault no longer caught
 
 The planted fault that gives the gain stage's signal pair a tenth of its
 area raised the model's noise at slow to 0.0817 %, 2 % over the limit. After
-the OTA's noise was lowered it reads 0.0785 % there, and at typical the
-OTA's block run under the fault fails to find an operating point, which is
-no catch. The design was not made noisier for the fault's sake. The fault
+the OTA's noise was lowered it reads 0.0791 % there (0.0751 % without the
+fault). Before the bias block's feed device was narrowed, the OTA's block
+run under this fault also failed to find an operating point at typical,
+which is no catch. The design was not made noisier for the fault's sake. The fault
 stays in the configuration as a listed miss in ``signoff/pending``, and a
 second fault, the log OTA's input pair entered with a tenth of its length,
-moves the model's noise to 0.0833 % at slow.
+moves the model's noise to 0.0837 % at slow.

@@ -9,7 +9,7 @@ production test path with a SystemVerilog sequencer forces known ratios so
 that a tester can fit offset and slope.
 
 ```
- VDD        VDD
+ VPD        VPD           quiet photodiode cathode bias
   |          |
  PDx        PDy            photodiodes, current and 10 pF each
   |pdx       |pdy
@@ -29,7 +29,7 @@ that a tester can fit offset and slope.
   |          |
   ADC, 2 pF each side
 
-bias: 1 uA in, plain mirrors out, vcm = 0.45·VDD divider
+bias: 1 uA in, plain mirrors out, vcm a buffered fraction of the reference diode
 sequencer: clk, rst_n and test_en in, test, enables and ready out
 ```
 
@@ -45,8 +45,26 @@ sets the output common mode to vcm, so
 
 and the transdiodes' specific current cancels. The gain stage multiplies
 this by the divider ratio of eight, less a little for its finite loop gain,
-and drives the ADC at vcm = 0.45·VDD. The tester's fit removes the offset
-and the slope, so neither n nor the gain needs to be exact.
+and drives the ADC around vcm. The tester's fit removes the offset and the
+slope, so neither n nor the gain needs to be exact.
+
+vcm is referenced to VSS and does not follow VDD. The 1 uA reference runs a
+long NMOS diode (0.5 um by 40 um) near the current at which slow cold and
+fast hot devices give nearly one gate voltage (0.85 V to 0.87 V). An rhigh
+divider takes 16/28 of that voltage, so that the resistors' sheet spread
+cancels, and a PMOS-input follower drives vcm from the divider tap. vcm is
+0.484 V at typical and stays inside the window that the log stage's input
+pair leaves, at most 0.51 V at slow and at least 0.47 V at fast. A vcm
+that followed VDD would move the input nodes with the supply, and the
+photodiode capacitance would turn that into an error whenever Ix differs
+from Iy.
+
+The photodiode cathodes must sit on a quiet bias of their own. Their 10 pF
+couples any ripple between cathode and VSS straight into the inputs, where
+it cannot be told from photocurrent. With the cathodes on VDD, 10 mV of
+ripple at 1 kHz gives CATHODE1K % in ratio (CATHODETT V/V from VDD to
+outp − outn at typical), against QUIET1K % with the cathodes on a quiet
+supply (bench ripple, see Supply rejection below).
 
 Each transdiode is 100 um by 1 um, in two halves. That W/L keeps the
 curvature of moderate inversion at 400 nA inside the ratio budget, and the
