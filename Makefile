@@ -101,15 +101,18 @@ function-mismatch: all
 	signoff sim signoff/eldlogratio.toml function --corner slow --samples 30
 	$(PYTHON) doc/samples.py build/signoff/eldlogratio.sim.function/spec/function
 
-# each crossing runs the whole circuit, then the operating point with vcm, inx and the margins
+# each crossing runs the whole circuit, then the operating point with vcm, inx and the margins;
+# every case runs, and a case whose command fails is named at the end
 crossings: all
+	@failed=""; \
 	for bench in function stability; do \
-		signoff sim signoff/eldlogratio.toml $$bench --corner fast --at vdd=1.08 || exit 1; \
-		signoff sim signoff/eldlogratio.toml $$bench --corner slow --at temp=70 || exit 1; \
-		signoff sim signoff/eldlogratio.toml $$bench --corner slow --at vdd=1.32 || exit 1; \
-		signoff sim crossings/eldlogratio.toml $$bench --corner fast_wcs || exit 1; \
-		signoff sim crossings/eldlogratio.toml $$bench --corner slow_bcs || exit 1; \
-	done
+		signoff sim signoff/eldlogratio.toml $$bench --corner fast --at vdd=1.08 || failed="$$failed $$bench:fast,1.08V"; \
+		signoff sim signoff/eldlogratio.toml $$bench --corner slow --at temp=70 || failed="$$failed $$bench:slow,70C"; \
+		signoff sim signoff/eldlogratio.toml $$bench --corner slow --at vdd=1.32 || failed="$$failed $$bench:slow,1.32V"; \
+		signoff sim crossings/eldlogratio.toml $$bench --corner fast_wcs || failed="$$failed $$bench:fast_wcs"; \
+		signoff sim crossings/eldlogratio.toml $$bench --corner slow_bcs || failed="$$failed $$bench:slow_bcs"; \
+	done; \
+	if [ -n "$$failed" ]; then echo "crossings with a failed command or a missed row:$$failed"; exit 1; fi
 
 # gain stage alone from a supply ramp at typical; GAIN_CELLS may name other netlists of gainamp and gaindivider
 GAIN_CELLS ?= build/xschem/gainamp.spice build/xschem/gaindivider.spice

@@ -86,12 +86,14 @@ foreach case 1 2 3
     * levels and the saturation margin of the log ota's signal devices
     let vcm_v = v(vcm)
     let inx_v = v(inx)
+    let iref_v = v(iref)
     let pair_margin_mv = 1e3 * min(abs(@n.xota.xm1.nsg13_lv_nmos[vds]) - abs(@n.xota.xm1.nsg13_lv_nmos[vdss]), abs(@n.xota.xm2.nsg13_lv_nmos[vds]) - abs(@n.xota.xm2.nsg13_lv_nmos[vdss]))
     let tail_margin_mv = 1e3 * min(abs(@n.xota.xmtc.nsg13_lv_nmos[vds]) - abs(@n.xota.xmtc.nsg13_lv_nmos[vdss]), abs(@n.xota.xmt.nsg13_lv_nmos[vds]) - abs(@n.xota.xmt.nsg13_lv_nmos[vdss]))
     let source_margin_mv = 1e3 * min(abs(@n.xota.xmp1.nsg13_lv_pmos[vds]) - abs(@n.xota.xmp1.nsg13_lv_pmos[vdss]), abs(@n.xota.xmp2.nsg13_lv_pmos[vds]) - abs(@n.xota.xmp2.nsg13_lv_pmos[vdss]))
     let sink_margin_mv = 1e3 * min(abs(@n.xota.xms1.nsg13_lv_nmos[vds]) - abs(@n.xota.xms1.nsg13_lv_nmos[vdss]), abs(@n.xota.xms2.nsg13_lv_nmos[vds]) - abs(@n.xota.xms2.nsg13_lv_nmos[vdss]))
     echo vcm_v = $&vcm_v
     echo inx_v = $&inx_v
+    echo iref_v = $&iref_v
     echo pair_margin_mv = $&pair_margin_mv
     echo tail_margin_mv = $&tail_margin_mv
     echo source_margin_mv = $&source_margin_mv

@@ -68,7 +68,7 @@ C {lab_pin.sym} 20 770 0 1 {name=l25 lab=sink_gate}
 C {lab_pin.sym} -20 800 0 0 {name=l26 lab=sink_gate}
 C {lab_pin.sym} 20 830 0 1 {name=l27 lab=vss}
 C {lab_pin.sym} 20 800 0 1 {name=l28 lab=vss}
-T {65 nA diode, the density of the old 125 nA unit at twice its length, low enough in gate voltage for the drains of mnlog and mntest} -20 850 0 0 0.15 0.15 {}
+T {65 nA diode, long and narrow, low enough in gate voltage for the drains of mnlog and mntest} -20 850 0 0 0.15 0.15 {}
 
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 800 0 0 {name=MNLOG l=50u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 770 0 1 {name=l29 lab=ilog}

@@ -84,7 +84,7 @@ mos("pmos", "MPTAIL", 800, 400, "buffer_tail", "feed_gate", "vdd", "vdd", "32u",
 lines.append("")
 lines.append("T {log and test sinks} -20 680 0 0 0.4 0.4 {}")
 mos("nmos", "MNSINK", 0, 800, "sink_gate", "sink_gate", "vss", "vss", "0.3u", "80u", 1,
-    "65 nA diode, the density of the old 125 nA unit at twice its length, low enough in gate voltage for the drains of mnlog and mntest")
+    "65 nA diode, long and narrow, low enough in gate voltage for the drains of mnlog and mntest")
 mos("nmos", "MNLOG", 400, 800, "ilog", "sink_gate", "vss", "vss", "0.3u", "50u", 1,
     "100 nA")
 mos("nmos", "MNTEST", 800, 800, "itest", "gate_test", "vss", "vss", "0.3u", "40u", 1,

@@ -11,7 +11,7 @@ reference current under a SystemVerilog sequencer, so that a tester can fit
 offset and slope.
 
 ```
- VDD        VDD
+ cathode    cathode        quiet photodiode bias of their own
   |          |
  PDx        PDy            photodiodes, current and 10 pF each
   |pdx       |pdy
@@ -31,7 +31,7 @@ offset and slope.
   |          |
   ADC, 2 pF each side
 
-bias: 1 uA in, plain mirrors out, vcm = 0.45·VDD divider
+bias: 1 uA in, plain mirrors out, vcm a buffered fraction of the reference diode
 sequencer: clk, rst_n and test_en in, test, enables and ready out
 ```
 
@@ -49,45 +49,64 @@ The worst corner is given.
 
 | Row | Limit | Worst | Where | Bench |
 |---|---|---|---|---|
-| function_tt: ratio error after the tester fit, whole circuit with sequencer | at most 1 % | 0.27 % | tt | function |
+| function_tt: ratio error after the tester fit, whole circuit with sequencer | at most 1 % | 0.28 % | tt | function |
 | function: the same at every corner | at most 1 % | 0.37 % | slow | function |
-| conformance: ratio error after the tester fit, Iy 20 nA to 400 nA, Ix 125 nA | at most 1 % | 0.39 % | fast | conformance |
-| conformance_mismatch: the same in every one of 30 samples | at most 1 % | 0.61 % | tt, sample 6 | conformance |
-| offset at the log-stage output, Iy = Ix = 125 nA, sigma | at most 3 mV | 1.22 mV | tt, 30 samples | offset |
-| phase margin, log loop, 20 nA to 400 nA (schematic leaves) | at least 50 deg | 71.6 deg | fast, 20 nA | stability |
-| phase margin, log-stage CMFB loop (schematic leaves) | at least 50 deg | 88.1 deg | tt, 20 nA | stability |
-| phase margin, gain-stage loop, with and without signal | at least 50 deg | 61.9 deg | fast | stability |
-| phase margin, gain-stage CMFB loop, with and without signal | at least 50 deg | 64.0 deg | fast | stability |
-| -3 dB bandwidth at Iy = Ix = 20 nA | at least 2 kHz | 3.88 kHz | slow | response |
-| rms ratio noise from .noise, 10 Hz to 1 kHz, 20 nA (an estimate) | at most 0.08 % | 0.078 % | slow | noise |
-| test ratio 1/4, sigma of its error | at most 1 % | 0.22 % | tt, 30 samples | ratios |
-| test ratio 1, sigma of its error | at most 1 % | 0.15 % | tt, 30 samples | ratios |
-| test ratio 2, sigma of its error | at most 1 % | 0.12 % | tt, 30 samples | ratios |
-| power at 1.2 V, test mode off | at most 50 uW | 13.4 uW | tt | power |
-| leakage of the test path into an input, 70 C | at most 0.2 nA | 0.016 nA | tt | leakage |
-| lost_current: current that leaves an input other than through its transdiode, 20 nA (schematic leaves) | at most 0.15 nA | 0.128 nA | fast | lost |
+| conformance: ratio error after the tester fit, Iy 20 nA to 400 nA, Ix 125 nA | at most 1 % | 0.39 % | slow | conformance |
+| conformance_mismatch: the same in every one of 30 samples | at most 1 % | 0.68 % | tt, sample 22 | conformance |
+| offset at the log-stage output, Iy = Ix = 125 nA, sigma | at most 3 mV | 1.35 mV | tt, 30 samples | offset |
+| phase margin, log loop, 20 nA to 400 nA (schematic leaves) | at least 50 deg | 72.3 deg | fast, 20 nA | stability |
+| phase margin, log-stage CMFB loop (schematic leaves) | at least 50 deg | 87.3 deg | tt, 20 nA | stability |
+| phase margin, gain-stage loop, with and without signal | at least 50 deg | 61.0 deg | fast | stability |
+| phase margin, gain-stage CMFB loop, with and without signal | at least 50 deg | 62.7 deg | fast | stability |
+| pm_vcm: phase margin of the vcm follower with its loads (schematic leaves) | at least 50 deg | 71.5 deg | slow | stability |
+| -3 dB bandwidth at Iy = Ix = 20 nA | at least 2 kHz | 3.71 kHz | slow | response |
+| bandwidth_out: the same at outp − outn | at least 2 kHz | 3.70 kHz | slow | response |
+| rms ratio noise from .noise, 10 Hz to 1 kHz, 20 nA (an estimate) | at most 0.08 % | 0.075 % | slow | noise |
+| supply_ripple: ratio error for 10 mV on VDD at 1 kHz and 10 kHz, Iy 20 nA, Ix 125 nA | at most 0.1 % | 0.033 % | tt | ripple |
+| vcm_slow: vcm at slow | at most 0.51 V | 0.494 V | slow | stability |
+| vcm_fast: vcm at fast | at least 0.47 V | 0.483 V | fast | stability |
+| test ratio 1/4, sigma of its error | at most 1 % | 0.21 % | tt, 30 samples | ratios |
+| test ratio 1, sigma of its error | at most 1 % | 0.13 % | tt, 30 samples | ratios |
+| test ratio 2, sigma of its error | at most 1 % | 0.10 % | tt, 30 samples | ratios |
+| power at 1.2 V, test mode off | at most 50 uW | 13.9 uW | tt | power |
+| leakage of the test path into an input, 70 C | at most 0.2 nA | 0.051 nA | fast | leakage |
+| lost_current: current that leaves an input other than through its transdiode, 20 nA (schematic leaves) | at most 0.15 nA | 0.071 nA | fast | lost |
 | sequencer testbench, failed checks | 0 | 0 | Icarus | sequencer |
 | sequencer outputs unknown after reset | 0 | 0 | Icarus | sequencer |
-| model: the model against the transistors on the log transfer, at the log-stage output | at most 0.5 mV | 0.067 mV | fast | model |
-| model_noise: the model's rms ratio noise, 10 Hz to 1 kHz, 20 nA | at most 0.08 % | 0.078 % | slow | model |
-| tracking (stretch): ratio error over 0 C to 70 C after a 27 C fit with PTAT slope, model | at most 3 % | 1.56 % | tt | model |
+| model: the model against the transistors on the log transfer, at the log-stage output | at most 0.5 mV | 0.062 mV | tt | model |
+| model_noise: the model's rms ratio noise, 10 Hz to 1 kHz, 20 nA | at most 0.08 % | 0.075 % | slow | model |
+| tracking (stretch): ratio error over 0 C to 70 C after a 27 C fit with PTAT slope, model | at most 3 % | 1.46 % | tt | model |
 | sequencer, violations left after routing | 0 | 0 | | flow |
 | sequencer setup slack, 1 MHz clock, 5 % derate | at least 0 ns | 798.86 ns | slow | flow |
 | sequencer hold slack, 1 MHz clock, 5 % derate | at least 0 ns | 0.14 ns | fast | flow |
-| conformance_wide (stretch): ratio error after the fit, 2 nA to 2 uA, at the log-stage output | at most 1 % | 5.11 %, unmet | tt | wide |
+| conformance_wide (stretch): ratio error after the fit, 2 nA to 2 uA, at the log-stage output | at most 1 % | 5.17 %, unmet | tt | wide |
 
 The slow and fast corners of the sequencer rows are those of the kit's flow
 (Liberty at 1.08 V and 125 C, and at 1.32 V and −40 C), not the analog
 ones. The stretch row conformance_wide is not met and stands in
 `signoff/pending`. The trade behind it is in the design failures.
 
-Rows conformance_mismatch, lost_current and model_noise are the project's
-own. With every binding row met, `signoff run signoff/eldlogratio.toml`
-ends in SIGNOFF PASS, since a stretch row gates nothing. The drawn log
-stage has a configuration of its own, `signoff/logstage.toml`,
-which passes the kit's DRC deck, LVS, extraction and its row (the -3 dB
-bandwidth of the log stage alone, 3.35 kHz at fast, at least 2 kHz), with
-the verdict SIGNOFF PASS.
+Rows conformance_mismatch, lost_current, model_noise, supply_ripple,
+bandwidth_out, vcm_slow, vcm_fast and pm_vcm are the project's own. Every
+row is met, and a stretch row gates nothing. One planted fault,
+gain_pair_area, is no longer caught since the log OTA's noise was lowered
+(the model's noise reads 0.0791 % at slow under it), and it stands as a
+listed miss in `signoff/pending`, so `signoff run
+signoff/eldlogratio.toml` ends in SIGNOFF OPEN, not SIGNOFF PASS. A second
+fault, ota_pair_length, moves the same row and is caught (0.0837 % at
+slow). The drawn log stage has a configuration of its own,
+`signoff/logstage.toml`, which passes the kit's DRC deck, LVS, extraction
+and its row (the -3 dB bandwidth of the log stage alone, 3.25 kHz at fast,
+at least 2 kHz), with the verdict SIGNOFF PASS.
+
+vcm is referenced to VSS and does not follow VDD, and the photodiode
+cathodes must sit on a quiet bias of their own: with the cathodes on VDD,
+10 mV of ripple at 1 kHz costs 2.6 % in ratio at Iy 20 nA and Ix 125 nA
+(bench ripple, typical). The design target of 0.07 % for the noise row is
+met at typical (0.0697 %) and fast (0.0662 %) but not at slow (0.0750 %),
+for the reasons and attempts in the design failures. The log OTA's input
+pair keeps 81 mV of saturation margin at slow with Iy = Ix = 400 nA
+(bench stability, target 60 mV).
 
 The figures of the whole circuit (row function) come from bench `function`:
 the front end with its sequencer in Icarus through d_cosim, started from a
@@ -114,15 +133,17 @@ On a fresh machine, from the project's root:
 | `make flow` | the sequencer through the kit's OpenROAD flow into `build/flow/`, printing the violations left after routing and the worst slacks at slow and fast |
 | `make gds`, `make layout-png` | the log stage's GDS from its Magic script into `build/gds/`, and its picture in `doc/` |
 | `make plots` | the datasheet's curves from the last whole `signoff run` |
-| `make crossings`, `make conformance-mismatch`, `make function-mismatch`, `make gain-startup` | runs outside CI whose results are recorded in the datasheet |
+| `make crossings`, `make conformance-mismatch`, `make function-mismatch`, `make supply-mismatch`, `make sampling`, `make gain-startup` | runs outside CI whose results are recorded in the datasheet |
 
-`bash .ci/run` installs what the tests use and runs `make test`. The tools
-that no package provides must be on the path: ngspice 45, xschem, Icarus
-Verilog 13, Magic, Netgen, KLayout, OpenROAD, Yosys 0.69 and signoff, with
-the IHP SG13G2 PDK under `$PDK_ROOT` and the OpenROAD flow scripts under
-`$FLOW_HOME`. The Python packages (numpy, scipy, pytest, klayout, and
-matplotlib for `make plots`) come from PyPI, as named in
-`requirements.txt`, and every one is served.
+Every target makes the project's own Python environment in `build/venv`
+from `requirements.txt` on first use, and runs the benches' scripts with it,
+so the Python packages (numpy, scipy, pytest, klayout and matplotlib) come
+from PyPI, where every one is served. `bash .ci/run` installs the system
+packages that the tests use (make, git, patch and Python with its venv
+module) and runs `make test`. The tools that no package provides must be on
+the path: ngspice 45, xschem, Icarus Verilog 13, Magic, Netgen, KLayout,
+OpenROAD, Yosys 0.69 and signoff, with the IHP SG13G2 PDK under `$PDK_ROOT`
+and the OpenROAD flow scripts under `$FLOW_HOME`.
 
 ## Contents
 

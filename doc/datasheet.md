@@ -9,7 +9,7 @@ production test path with a SystemVerilog sequencer forces known ratios so
 that a tester can fit offset and slope.
 
 ```
- VPD        VPD           quiet photodiode cathode bias
+ cathode    cathode        quiet photodiode bias of their own
   |          |
  PDx        PDy            photodiodes, current and 10 pF each
   |pdx       |pdy
@@ -50,10 +50,11 @@ slope, so neither n nor the gain needs to be exact.
 
 vcm is referenced to VSS and does not follow VDD. The 1 uA reference runs a
 long NMOS diode (0.5 um by 40 um) near the current at which slow cold and
-fast hot devices give nearly one gate voltage (0.85 V to 0.87 V). An rhigh
-divider takes 16/28 of that voltage, so that the resistors' sheet spread
-cancels, and a PMOS-input follower drives vcm from the divider tap. vcm is
-0.484 V at typical and stays inside the window that the log stage's input
+fast hot devices give nearly one gate voltage (0.85 V to 0.87 V at the
+corners). An rhigh divider takes 16/28 of that voltage, so that the
+resistors' sheet spread cancels, and a PMOS-input follower drives vcm from
+the divider tap. vcm is
+0.485 V at typical and stays inside the window that the log stage's input
 pair leaves, at most 0.51 V at slow and at least 0.47 V at fast. A vcm
 that followed VDD would move the input nodes with the supply, and the
 photodiode capacitance would turn that into an error whenever Ix differs
@@ -62,9 +63,13 @@ from Iy.
 The photodiode cathodes must sit on a quiet bias of their own. Their 10 pF
 couples any ripple between cathode and VSS straight into the inputs, where
 it cannot be told from photocurrent. With the cathodes on VDD, 10 mV of
-ripple at 1 kHz gives CATHODE1K % in ratio (CATHODETT V/V from VDD to
-outp − outn at typical), against QUIET1K % with the cathodes on a quiet
-supply (bench ripple, see Supply rejection below).
+ripple at 1 kHz gives 2.58 % in ratio at Iy 20 nA and Ix 125 nA (0.637 V/V
+from VDD to outp − outn at typical), against 0.033 % with the cathodes on a
+quiet supply (bench ripple, log stage extracted, see Supply rejection
+below). Before vcm was referenced to VSS the same figure was 0.489 V/V
+(bench ripple at typical on the earlier design), because the input nodes
+then moved with VDD and took part of the ripple off the photodiode
+capacitance.
 
 Each transdiode is 100 um by 1 um, in two halves. That W/L keeps the
 curvature of moderate inversion at 400 nA inside the ratio budget, and the
@@ -85,7 +90,7 @@ four or eight units into iny.
 | pdx, pdy | in | photodiode anodes, Ix and Iy flow in |
 | logp, logn | out | log-stage outputs, gates only |
 | outp, outn | out | to the ADC, 2 pF each side |
-| iref | in | 1 uA reference current into the bias block |
+| iref | in | 1 uA reference current into the bias block, which runs the reference diode and sits at its gate voltage (0.85 V to 0.87 V) |
 | test | in | 1 selects test mode |
 | enable_quarter, enable_unity, enable_double | in | ratio select, one-hot while test is 1 |
 | vdd, vss | supply | 1.08 V to 1.32 V |
@@ -112,6 +117,7 @@ The four logic inputs drive the switches through kit standard cells
 | reference photocurrent Ix | | 125 | | nA |
 | signal photocurrent Iy, specified range | 20 | | 400 | nA |
 | photodiode capacitance, each input | | 10 | | pF |
+| photodiode cathode bias, a quiet supply of its own, held at the corner's VDD level in the benches | 1.08 | 1.2 | 1.32 | V |
 | reference current iref | | 1 | | uA |
 | ADC load, each output | | 2 | | pF |
 | sequencer clock clk | | 32.768 | 32.768 | kHz |
@@ -131,28 +137,32 @@ the figure was simulated on:
 
 | Quantity | Conditions | Least | Typical | Greatest | Unit | Source | Bench |
 |---|---|---|---|---|---|---|---|
-| slope at outp − outn, from the tester fit | | 225.2 | 249.4 | 287.5 | mV/neper | extracted | function |
-| offset at outp − outn, from the tester fit | no mismatch | −0.08 | 0.10 | 0.21 | mV | extracted | function |
-| ratio error after the fit, whole circuit with sequencer | Iy 20 to 400 nA | 0.27 | 0.27 | 0.37 | % | extracted | function |
-| ratio error after the fit, DC transfer | Iy 20 to 400 nA | 0.29 | 0.29 | 0.39 | % | extracted | conformance |
-| ratio error after the fit, model | Iy 20 to 400 nA | 0.22 | 0.28 | 0.39 | % | model | model |
-| model against transistors, log-stage output | Iy 20 to 400 nA | 0.059 | 0.060 | 0.067 | mV | model, extracted | model |
-| ratio error over 0 C to 70 C after a 27 C correction | PTAT slope scaling | 1.38 | 1.56 | 1.56 | % | model | model |
-| ratio error after the fit, 2 nA to 2 uA (stretch, unmet) | log-stage output | | 5.11 | | % | extracted | wide |
-| settling after test mode, within 0.1 % of ratio | Iy = 20 nA | 288 | 301 | 315 | us | extracted | function |
-| lowest level of outp and outn after test mode | Iy 20 to 400 nA | 0.277 | 0.307 | 0.329 | V | extracted | function |
-| highest level of outp and outn after test mode | Iy 20 to 400 nA | 0.689 | 0.765 | 0.857 | V | extracted | function |
-| −3 dB bandwidth | Iy = Ix = 20 nA | 3.88 | 3.99 | 3.99 | kHz | extracted | response |
-| rms ratio noise, 10 Hz to 1 kHz, from .noise (an estimate) | Iy = Ix = 20 nA | 0.068 | 0.073 | 0.078 | % | extracted | noise |
-| rms ratio noise, 10 Hz to 1 kHz, model | Iy = Ix = 20 nA | 0.068 | 0.073 | 0.078 | % | model | model |
-| rms ratio noise of the photocurrents' own shot noise | Iy = Ix = 20 nA | 0.0177 | 0.0177 | 0.0177 | % | model | model |
-| phase margin, log loop | Iy = Ix, 20 to 400 nA | 71.6 | 73.3 | 89.1 | deg | leaves | stability |
-| phase margin, log-stage CMFB | Iy = Ix, 20 to 400 nA | 88.1 | 88.1 | 88.4 | deg | leaves | stability |
-| phase margin, gain loop | no signal, Iy 20 nA and 400 nA | 61.9 | 66.0 | 69.7 | deg | leaves | stability |
-| phase margin, gain-stage CMFB | no signal, Iy 20 nA and 400 nA | 64.0 | 70.7 | 75.2 | deg | leaves | stability |
-| current lost from an input | Iy = Ix = 20 nA | 0.014 | 0.029 | 0.128 | nA | leaves | lost |
-| leakage of the test path into an input | test mode off, 70 C | 0.015 | 0.016 | 0.016 | nA | extracted | leakage |
-| supply power | 1.2 V, test mode off | | 13.4 | | uW | extracted | power |
+| slope at outp − outn, from the tester fit | | 225.2 | 249.6 | 288.0 | mV/neper | extracted | function |
+| offset at outp − outn, from the tester fit | no mismatch | −0.02 | 0.11 | 0.19 | mV | extracted | function |
+| ratio error after the fit, whole circuit with sequencer | Iy 20 to 400 nA | 0.18 | 0.28 | 0.37 | % | extracted | function |
+| ratio error after the fit, DC transfer | Iy 20 to 400 nA | 0.20 | 0.29 | 0.39 | % | extracted | conformance |
+| ratio error after the fit, model | Iy 20 to 400 nA | 0.08 | 0.29 | 0.40 | % | model | model |
+| model against transistors, log-stage output | Iy 20 to 400 nA | 0.057 | 0.062 | 0.062 | mV | model, extracted | model |
+| ratio error over 0 C to 70 C after a 27 C correction | PTAT slope scaling | 1.14 | 1.46 | 1.46 | % | model | model |
+| ratio error after the fit, 2 nA to 2 uA (stretch, unmet) | log-stage output | | 5.17 | | % | extracted | wide |
+| settling after test mode, within 0.1 % of ratio | Iy = 20 nA | 310 | 320 | 353 | us | extracted | function |
+| lowest level of outp and outn after test mode | Iy 20 to 400 nA | 0.219 | 0.253 | 0.285 | V | extracted | function |
+| highest level of outp and outn after test mode | Iy 20 to 400 nA | 0.698 | 0.710 | 0.748 | V | extracted | function |
+| −3 dB bandwidth at logp − logn | Iy = Ix = 20 nA | 3.71 | 3.91 | 3.91 | kHz | extracted | response |
+| −3 dB bandwidth at outp − outn | Iy = Ix = 20 nA | 3.70 | 3.91 | 3.91 | kHz | extracted | response |
+| rms ratio noise, 10 Hz to 1 kHz, from .noise (an estimate) | Iy = Ix = 20 nA | 0.066 | 0.070 | 0.075 | % | extracted | noise |
+| rms ratio noise, 10 Hz to 1 kHz, model | Iy = Ix = 20 nA | 0.066 | 0.070 | 0.075 | % | model | model |
+| rms ratio noise of the photocurrents' own shot noise | Iy = Ix = 20 nA | 0.0176 | 0.0177 | 0.0177 | % | model | model |
+| ratio error amplitude for 10 mV on VDD, 1 kHz and 10 kHz | Iy 20 nA, quiet cathodes | 0.027 | 0.033 | 0.033 | % | extracted | ripple |
+| vcm | | 0.483 | 0.485 | 0.494 | V | leaves | stability |
+| phase margin, log loop | Iy = Ix, 20 to 400 nA | 72.3 | 73.5 | 89.1 | deg | leaves | stability |
+| phase margin, log-stage CMFB | Iy = Ix, 20 to 400 nA | 87.3 | 87.3 | 87.6 | deg | leaves | stability |
+| phase margin, gain loop | no signal, Iy 20 nA and 400 nA | 61.0 | 65.6 | 69.7 | deg | leaves | stability |
+| phase margin, gain-stage CMFB | no signal, Iy 20 nA and 400 nA | 62.7 | 70.2 | 75.3 | deg | leaves | stability |
+| phase margin, vcm follower | with its loads | 71.5 | 72.3 | 73.6 | deg | leaves | stability |
+| current lost from an input | Iy = Ix = 20 nA | 0.014 | 0.023 | 0.071 | nA | leaves | lost |
+| leakage of the test path into an input | test mode off, 70 C | 0.011 | 0.019 | 0.051 | nA | extracted | leakage |
+| supply power | 1.2 V, test mode off | | 13.9 | | uW | extracted | power |
 
 The typical phase margin is the worst over the currents at tt. The lowest
 and highest output levels are read from the end of the test sequence to the
@@ -162,19 +172,87 @@ The mismatch rows run 30 fixed-seed samples at typical in the same run.
 
 | Quantity | sigma | Unit | Source | Bench |
 |---|---|---|---|---|
-| offset at the log-stage output, Iy = Ix = 125 nA | 1.22 | mV | extracted | offset |
-| error of the test ratio 1/4 | 0.22 | % | extracted | ratios |
-| error of the test ratio 1 | 0.15 | % | extracted | ratios |
-| error of the test ratio 2 | 0.12 | % | extracted | ratios |
+| offset at the log-stage output, Iy = Ix = 125 nA | 1.35 | mV | extracted | offset |
+| error of the test ratio 1/4 | 0.21 | % | extracted | ratios |
+| error of the test ratio 1 | 0.13 | % | extracted | ratios |
+| error of the test ratio 2 | 0.10 | % | extracted | ratios |
 
 Row conformance_mismatch holds every one of 30 fixed-seed samples of the
-conformance bench at typical within 1 %. The worst is 0.61 %.
+conformance bench at typical within 1 %. The worst is 0.68 % (sample 22).
 
 The noise bench integrates the .noise density at the gain-stage output and
 divides it by the slope there, so it holds the gain stage's noise too.
 ngspice's devices are silent in transient, so this is an estimate. The
 photocurrent's own shot noise is left out of both noise figures and given
 apart.
+
+## Supply rejection
+
+VDD ripple reaches the output through three paths, and bench ripple
+measures their sum as a small-signal transfer from VDD to outp − outn at
+Iy 20 nA and Ix 125 nA, scaled to 10 mV and turned into a ratio error with
+the slope at the output. vcm follows VDD with less than 1e-3 V/V, so the
+input nodes stay still to first order. What is left is the input nodes'
+residual common-mode ripple through the photodiode capacitance, and the
+gain stage's own supply error at that asymmetric operating point, which
+partly cancel. Row supply_ripple holds the larger of the 1 kHz and 10 kHz
+figures to 0.1 %, with a design target of 0.05 %. The figures below come
+from the same run, log stage extracted.
+
+| Quantity | tt | slow | fast | Unit |
+|---|---|---|---|---|
+| VDD to outp − outn, 1 kHz | 0.0081 | 0.0060 | 0.0082 | V/V |
+| VDD to outp − outn, 10 kHz | 0.0044 | 0.0027 | 0.0058 | V/V |
+| ratio error for 10 mV, 1 kHz | 0.033 | 0.027 | 0.028 | % |
+| ratio error for 10 mV, 10 kHz | 0.018 | 0.012 | 0.020 | % |
+| VDD to vcm, 10 kHz | 5.9e-4 | 7.1e-4 | 6.1e-4 | V/V |
+| VDD to inx, 10 kHz | 2.5e-3 | 2.7e-3 | 2.5e-3 | V/V |
+| cathodes on VDD: VDD to outp − outn, 1 kHz | 0.637 | 0.573 | 0.733 | V/V |
+| cathodes on VDD: ratio error for 10 mV, 1 kHz | 2.58 | 2.58 | 2.57 | % |
+
+Over 30 fixed-seed mismatch samples at typical (`make supply-mismatch`) the
+ripple figure runs from 0.028 % to 0.039 %. Above about 30 kHz the error rises with
+frequency and passes 0.1 % between 50 kHz and 100 kHz.
+
+![Ratio error for 10 mV on VDD against frequency, quiet cathodes and cathodes on VDD](supply.png)
+
+## Levels and headroom
+
+vcm is referenced to VSS, so the input level inx = vcm + V_SG moves with
+the transdiodes' V_SG over the corners, while the ceiling of the log OTA's
+input pair follows VDD through its folding sources. pcasc is set so that
+the pair keeps at least 60 mV of V_DS − V_DSsat at slow with Iy = Ix =
+400 nA. Bench stability prints these levels at its operating point, on the
+schematic leaves of the log stage.
+
+| Quantity | Iy = Ix | tt | slow | fast | Unit |
+|---|---|---|---|---|---|
+| vcm | | 0.485 | 0.494 | 0.483 | V |
+| inx | 20 nA | 0.636 | 0.728 | 0.522 | V |
+| inx | 400 nA | 0.731 | 0.814 | 0.633 | V |
+| input pair, V_DS − V_DSsat | 400 nA | 184 | 81 | 271 | mV |
+| tail and its cascode, least V_DS − V_DSsat | 20 nA | 102 | 102 | 102 | mV |
+| folding sources, V_DS − V_DSsat | | 49 | 45 | 56 | mV |
+| output sinks, V_DS − V_DSsat | | 71 | 69 | 75 | mV |
+| output branch current | | 6.25 | 6.19 | 5.93 | nA |
+
+## Sampling by the ADC
+
+Bench sampling (`make sampling`) holds the front end settled, then switches
+a 2 pF capacitor that was reset to VSS onto each output through a kit
+transmission gate, as a sampling ADC does at the end of a pulse. It prints
+the largest step of outp − outn and the time until outp − outn is back
+within 0.1 % in ratio of its settled value. The log stage is extracted.
+
+| Iy (Ix 125 nA) | Quantity | tt | slow | fast | Unit |
+|---|---|---|---|---|---|
+| 20 nA | largest step of outp − outn | 286 | 244 | 341 | mV |
+| 20 nA | back within 0.1 % in ratio | 7.6 | 6.6 | 6.7 | us |
+| 400 nA | largest step of outp − outn | 184 | 157 | 219 | mV |
+| 400 nA | back within 0.1 % in ratio | 6.9 | 6.4 | 6.3 | us |
+
+The ADC's sample is therefore good about 8 us after its capacitor is
+switched on, at every corner.
 
 ## Test mode and sequencer timing
 
@@ -272,16 +350,31 @@ at logp − logn for Iy from 20 nA to 400 nA.
 |---|---|---|---|
 | n | 1.220 | 1.206 | 1.244 |
 | slope at the log stage, 125 nA (mV/neper) | 31.76 | 28.63 | 36.86 |
-| L_x, L_y (nA) | 0.029, 0.028 | 0.014, 0.014 | 0.128, 0.103 |
+| L_x, L_y (nA) | 0.023, 0.021 | 0.014, 0.014 | 0.071, 0.044 |
 | V_os (mV) | 0 | 0 | 0 |
-| A, in the front end (dB) | 60.9 | 69.4 | 46.4 |
-| G | 7.875 | 7.887 | 7.835 |
-| V_g (mV) | −0.014 | −0.005 | 0.027 |
-| agreement with the transistors (mV) | 0.060 | 0.059 | 0.067 |
-| noise, .noise bench (%) | 0.0726 | 0.0776 | 0.0681 |
-| noise, model (%) | 0.0728 | 0.0778 | 0.0685 |
-| of it transdiodes, OTA, gain stage (%) | 0.033, 0.058, 0.030 | 0.034, 0.059, 0.037 | 0.031, 0.056, 0.023 |
-| tracking, 0 C to 70 C after a 27 C fit (%) | 1.56 | 1.55 | 1.38 |
+| A, in the front end (dB) | 62.0 | 71.8 | 46.3 |
+| G | 7.882 | 7.886 | 7.852 |
+| V_g (mV) | 0.019 | −0.013 | 0.095 |
+| agreement with the transistors (mV) | 0.062 | 0.059 | 0.057 |
+| noise, .noise bench (%) | 0.0697 | 0.0750 | 0.0662 |
+| noise, model (%) | 0.0698 | 0.0751 | 0.0663 |
+| of it transdiodes, OTA, gain stage (%) | 0.033, 0.054, 0.030 | 0.034, 0.055, 0.038 | 0.031, 0.054, 0.023 |
+| tracking, 0 C to 70 C after a 27 C fit (%) | 1.46 | 1.35 | 1.14 |
+
+The model also splits the noise power in the band by device group. The
+OTA's block run asks ngspice for each device's share of its output noise,
+and the model gives each group that share of the OTA's density (bench
+model, figures share_*_pct, in percent of the band's noise power):
+
+| Group | tt | slow | fast |
+|---|---|---|---|
+| transdiodes | 22.2 | 21.0 | 22.4 |
+| OTA input pair | 22.2 | 21.1 | 23.4 |
+| OTA folding sources | 27.2 | 24.2 | 31.7 |
+| OTA output sinks | 9.6 | 8.4 | 9.9 |
+| OTA cascodes | 0.2 | 0.3 | 0.2 |
+| gain stage | 18.5 | 25.0 | 11.8 |
+| CMFB, bias and loads | 0.1 | 0.0 | 0.5 |
 
 I_spec comes out far above the currents of use (0.4 mA to 9 mA), so the
 moderate-inversion term is small over 20 nA to 400 nA. V_os is zero without
@@ -292,9 +385,12 @@ more than the log stage's agreement of 0.067 mV explains, so the difference
 lies after the log stage.
 
 Row model_noise holds the model's noise to the specification's noise limit,
-so that a slip which raises a density the model reads is caught (planted
-fault gain_pair_area, the gain stage's signal pair at a tenth of its area,
-reads 0.0817 % at slow). It is caught at slow only, 2 % over the limit.
+so that a slip which raises a density the model reads is caught. The
+planted fault ota_pair_length, the log OTA's input pair at a tenth of its
+length, reads 0.0837 % at slow and is caught there alone. The older fault
+gain_pair_area, the gain stage's signal pair at a tenth of its area, reads
+0.0791 % at slow since the OTA's noise was lowered, and stands as a listed
+miss in `signoff/pending`.
 
 ## Sequencer implementation
 
@@ -332,12 +428,16 @@ with the well junctions of the drawn islands.
 
 | Mechanism | tt (nA) | fast (nA) |
 |---|---|---|
-| drain junction of MX, at the gate edge | 0.001 | 0.106 |
+| drain junction of MX, at the gate edge | 0.001 | 0.089 |
 | gate tunnelling from the source and the well | 0.006 | 0.009 |
-| well junction to the substrate (kit diode, 14.6 um by 7.46 um per half) | 0.006 | 0.006 |
-| OTA input gate | 0.000 | 0.003 |
-| test path, net | 0.017 | 0.009 |
-| total, photocurrent less channel current | 0.029 | 0.128 |
+| well junction to the substrate (kit diode, 14.6 um by 7.46 um per half) | 0.005 | 0.005 |
+| OTA input gate | 0.000 | 0.007 |
+| test path, net | 0.011 | −0.024 |
+| total, photocurrent less channel current | 0.023 | 0.071 |
+
+The drain junction's loss at fast fell from 0.106 nA to 0.089 nA once vcm
+stopped following VDD, because the input level at fast and 20 nA is now
+0.52 V (bench lost), lower than with vcm at 0.45·VDD.
 
 The kit has no plain n-well diode, so the outer junction of its isolation
 box stands in for the well junction. The test path's share is the
@@ -346,17 +446,17 @@ sign.
 
 ## Layout
 
-The log stage is one cell of 293.2 um by 207.4 um (60,739 um²), drawn by
+The log stage is one cell of 301.8 um by 208.5 um (62,886 um²), drawn by
 `layout/logstage.tcl` with the kit's Magic device generators. Every device
 sits in its own guard ring. The four transdiode halves are placed in a 2×2
 common centroid (MX1 and MY1 over MY2 and MX2), each in its own n-well tied
 to its own source, and the OTA input pair is split into four crossed
 halves. The four 5 pF load plates form one row above the devices. The long
-bias and folding devices (up to 150 um) set the width.
+bias, folding and sink devices (130 um) set the width.
 
 `signoff run signoff/logstage.toml` passes the kit's DRC deck, LVS, the
 extraction and its own row, the −3 dB bandwidth of the log stage alone at
-Iy = Ix = 20 nA (3.41, 3.36 and 3.35 kHz at tt, slow and fast, at least
+Iy = Ix = 20 nA (3.35, 3.32 and 3.25 kHz at tt, slow and fast, at least
 2 kHz). That bench feeds ibias and vcm as the bias block delivers them and
 loads each output with 2 pF for the gain stage's input, an estimate from
 the gain amplifier's input devices. `make layout-rules` measures LU.b and
@@ -367,7 +467,7 @@ and finds no violation.
 
 ## Parasitics
 
-The log stage's wiring comes from its extraction (2,162 fF in all, pex of
+The log stage's wiring comes from its extraction (2,592 fF in all, pex of
 `signoff/logstage.toml`). The other schematics carry estimated wire loads
 on their inner nets as capacitors, and frontend adds the loads of the nets
 between the blocks and the well junctions of MX and MY. The MOS junction
@@ -394,7 +494,8 @@ the noise row is shaded.
 
 The loop gains are measured by Tian's method on the schematic leaves of the
 log stage (bench stability), at Iy = Ix = 20 nA, the lowest current of the
-range and the worst case of the log loop.
+range and the worst case of the log loop. The vcm follower's loop is broken
+at its feedback input, which the bias cell brings out as port vcm_sense.
 
 ![Whole circuit at typical: test sequence, then Iy steps](function_tt.png)
 
@@ -411,85 +512,134 @@ with 30 fixed-seed mismatch samples at each corner. They show how the
 tester fit carries test-ratio and gain-stage mismatch to the ends of the
 range. Every sample is within 1 %.
 
-| Corner | mean (%) | sigma (%) | best (%) | worst (%) |
-|---|---|---|---|---|
-| tt | 0.345 | 0.134 | 0.112 | 0.611 |
-| slow | 0.397 | 0.125 | 0.196 | 0.711 |
-| fast | 0.453 | 0.197 | 0.185 | 0.885 |
+| Corner | sigma (%) | best (%) | worst (%) |
+|---|---|---|---|
+| tt | 0.132 | 0.117 | 0.681 |
+| slow | 0.134 | 0.188 | 0.755 |
+| fast | 0.130 | 0.086 | 0.638 |
 
-`make crossings` runs the function bench at five crossings of the ranges.
-The first three keep the passives of their corner (best-case with fast
-devices, worst-case with slow ones). The last two set the devices of one
-corner against the passives of the other, from corners that
-`crossings/eldlogratio.toml` adds to the project's configuration. Every
-crossing meets the 1 % limit of row function. The output range is the
-lowest and the highest level of outp and outn from the end of the test
-sequence to the end of the run.
+`make crossings` runs the function bench, then the stability bench with its
+operating point, at five crossings of the ranges. The first three keep the
+passives of their corner (best-case with fast devices, worst-case with slow
+ones). The last two set the devices of one corner against the passives of
+the other, from corners that `crossings/eldlogratio.toml` adds to the
+project's configuration. Every crossing meets the 1 % limit of row function.
+The output range is the lowest and the highest level of outp and outn from
+the end of the test sequence to the end of the run.
 
 | Crossing | ratio error after the fit (%) | settling after test mode (us) | output range (V) |
 |---|---|---|---|
-| fast devices, 70 C, 1.08 V | 0.21 | 304 | 0.222 to 0.748 |
-| slow devices, 70 C, 1.08 V | 0.09 | 419 | 0.216 to 0.740 |
-| slow devices, 0 C, 1.32 V | 0.32 | 305 | 0.383 to 0.797 |
-| fast devices, worst-case passives, 70 C, 1.32 V | 0.15 | 410 | 0.335 to 0.866 |
-| slow devices, best-case passives, 70 C, 1.08 V | 0.14 | 304 | 0.214 to 0.735 |
+| fast devices, 70 C, 1.08 V | 0.18 | 335 | 0.221 to 0.746 |
+| slow devices, 70 C, 1.08 V | 0.17 | 442 | 0.278 to 0.802 |
+| slow devices, 0 C, 1.32 V | 0.37 | 336 | 0.284 to 0.698 |
+| fast devices, worst-case passives, 70 C, 1.32 V | 0.13 | 423 | 0.231 to 0.762 |
+| slow devices, best-case passives, 70 C, 1.08 V | 0.07 | 335 | 0.269 to 0.789 |
+
+The levels at the same crossings, from bench stability on the schematic
+leaves of the log stage, with the input pair's V_DS − V_DSsat at
+Iy = Ix = 20 nA, 100 nA and 400 nA:
+
+| Crossing | vcm (V) | iref (V) | inx at 20 nA, 400 nA (V) | input pair (mV) | folding sources (mV) | branch (nA) |
+|---|---|---|---|---|---|---|
+| fast devices, 70 C, 1.08 V | 0.483 | 0.853 | 0.522, 0.633 | 138, 86, 41 | 54 | 5.8 |
+| slow devices, 70 C, 1.08 V | 0.546 | 0.961 | 0.682, 0.792 | 45, −6, −48 | 64 | 6.1 |
+| slow devices, 0 C, 1.32 V | 0.494 | 0.869 | 0.728, 0.814 | 388, 347, 312 | 47 | 6.3 |
+| fast devices, worst-case passives, 70 C, 1.32 V | 0.488 | 0.862 | 0.528, 0.638 | 364, 311, 266 | 55 | 6.1 |
+| slow devices, best-case passives, 70 C, 1.08 V | 0.539 | 0.951 | 0.676, 0.786 | 51, 0, −43 | 65 | 5.9 |
+
+On slow devices at 70 C and 1.08 V the reference diode sits above the
+current at which its gate voltage holds still with temperature, so vcm rises
+to 0.54 V to 0.55 V, above the 0.51 V that row vcm_slow allows at the slow
+corner, and the input pair runs out of saturation from about 100 nA up.
+The log loop keeps enough gain there for row function (0.17 % and 0.07 %),
+so the case is listed in `signoff/pending` rather than mended. With vcm at
+0.45·VDD the pair was already in triode there (about −68 mV at 400 nA, in a
+scratch run of the earlier design). The iref pin sits at up to 0.96 V in
+the same case, which leaves the source of the reference current 0.12 V at
+1.08 V.
+
+`make supply-mismatch` runs bench ripple with 30 fixed-seed mismatch
+samples at typical (0.028 % to 0.039 %), and `make sampling` runs bench
+sampling at the three corners (see Sampling by the ADC).
 
 `make function-mismatch` runs the function bench with 30 fixed-seed
 mismatch samples at the slow corner, and `doc/samples.py` collects each
-sample's figures. It took 3.5 minutes on eight cores. No sample failed, and
-every one is within 1 %. Over the samples the ratio error after the fit
-has a mean of 0.40 % and a sigma of 0.14 %, the worst being 0.74 %
-(sample 10), and the settling time after test mode runs from 290 us to
-457 us.
+sample's figures. No sample failed, and every one is within 1 %. Over the
+samples the ratio error after the fit has a mean of 0.52 % and a sigma of
+0.20 %, the worst being 0.96 % (sample 8), and the settling time after test
+mode runs from 308 us to 442 us. The worst samples carry the largest output
+offsets (28 mV and 31 mV at outp − outn for samples 8 and 2) and err most
+at 20 nA. The same run of the earlier design, with vcm at 0.45·VDD and the
+earlier OTA sizes, gave a mean of 0.40 % and a worst of 0.74 %. The cause of
+the rise has not been isolated, and the margin to the limit at slow under
+mismatch is now 4 %.
 
 | Run | ratio error after the fit (%) | settling after test mode (us) |
-|---|---|---|
-| slow, no mismatch | 0.366 | 315 |
-| slow, sample 1 | 0.279 | 305 |
-| slow, sample 2 | 0.661 | 335 |
-| slow, sample 3 | 0.483 | 345 |
-| slow, sample 4 | 0.214 | 335 |
-| slow, sample 5 | 0.323 | 322 |
-| slow, sample 6 | 0.509 | 321 |
-| slow, sample 7 | 0.397 | 320 |
-| slow, sample 8 | 0.245 | 340 |
-| slow, sample 9 | 0.500 | 320 |
-| slow, sample 10 | 0.744 | 328 |
-| slow, sample 11 | 0.244 | 335 |
-| slow, sample 12 | 0.272 | 457 |
-| slow, sample 13 | 0.249 | 304 |
-| slow, sample 14 | 0.397 | 320 |
-| slow, sample 15 | 0.348 | 315 |
-| slow, sample 16 | 0.291 | 290 |
-| slow, sample 17 | 0.694 | 324 |
-| slow, sample 18 | 0.664 | 335 |
-| slow, sample 19 | 0.522 | 320 |
-| slow, sample 20 | 0.448 | 304 |
-| slow, sample 21 | 0.305 | 345 |
-| slow, sample 22 | 0.270 | 335 |
-| slow, sample 23 | 0.429 | 315 |
-| slow, sample 24 | 0.459 | 320 |
-| slow, sample 25 | 0.397 | 315 |
-| slow, sample 26 | 0.344 | 335 |
-| slow, sample 27 | 0.298 | 315 |
-| slow, sample 28 | 0.358 | 310 |
-| slow, sample 29 | 0.349 | 304 |
+| slow, no mismatch | 0.365 | 353 |
+| slow, sample 1 | 0.557 | 308 |
+| slow, sample 2 | 0.897 | 308 |
+| slow, sample 3 | 0.687 | 365 |
+| slow, sample 4 | 0.458 | 371 |
+| slow, sample 5 | 0.539 | 322 |
+| slow, sample 6 | 0.330 | 355 |
+| slow, sample 7 | 0.191 | 351 |
+| slow, sample 8 | 0.956 | 371 |
+| slow, sample 9 | 0.269 | 399 |
+| slow, sample 10 | 0.593 | 355 |
+| slow, sample 11 | 0.487 | 351 |
+| slow, sample 12 | 0.488 | 358 |
+| slow, sample 13 | 0.474 | 351 |
+| slow, sample 14 | 0.734 | 355 |
+| slow, sample 15 | 0.386 | 335 |
+| slow, sample 16 | 0.318 | 320 |
+| slow, sample 17 | 0.670 | 381 |
+| slow, sample 18 | 0.854 | 338 |
+| slow, sample 19 | 0.289 | 335 |
+| slow, sample 20 | 0.336 | 351 |
+| slow, sample 21 | 0.563 | 351 |
+| slow, sample 22 | 0.734 | 335 |
+| slow, sample 23 | 0.545 | 396 |
+| slow, sample 24 | 0.227 | 353 |
+| slow, sample 25 | 0.428 | 345 |
+| slow, sample 26 | 0.478 | 345 |
+| slow, sample 27 | 0.269 | 336 |
+| slow, sample 28 | 0.447 | 365 |
+| slow, sample 29 | 0.787 | 396 |
+| slow, sample 30 | 0.544 | 442 |
 
 `make gain-startup` runs the gain stage alone from a supply ramp, which
 shows the common-mode limit cycle that devices MB1 and MB2 prevent (see the
-design failures).
+design failures). Its common-mode loop keeps 9.2 deg of margin with the
+inputs held low and 70.2 deg once they are released, at typical.
 
 ## Not run or not met
 
-- Stretch row conformance_wide is unmet: 5.1 % at 2 uA and −2.1 % at 2 nA
+- Stretch row conformance_wide is unmet: 5.17 % at 2 uA and −1.77 % at 2 nA
   at typical. Four transdiode sizes were run, and the best reads 2.72 % on
   the schematic. The trade is recorded in the design failures, and the row
   stands in `signoff/pending`.
-- The model's noise row catches the planted gain-pair fault at slow only,
-  2 % over the limit.
+- The noise row's design target of 0.07 % is met at typical (0.0697 %) and
+  fast (0.0662 %) but not at slow (0.0750 %). The attempts are recorded in
+  the design failures.
+- The planted fault gain_pair_area is no longer caught (the model's noise
+  reads 0.0791 % at slow under it) and stands as a listed miss in
+  `signoff/pending`, so `signoff run signoff/eldlogratio.toml` ends in
+  SIGNOFF OPEN. Fault ota_pair_length moves the same row and is caught at
+  slow alone, 5 % over the limit.
+- On slow devices at 70 C and 1.08 V, a crossing outside the three corners,
+  vcm is 0.54 V to 0.55 V and the log input pair leaves saturation from
+  about 100 nA up. Row function still holds there. The case is listed in
+  `signoff/pending`.
+- The iref pin sits at the reference diode's gate, 0.85 V to 0.87 V at the
+  corners and 0.96 V on slow devices at 70 C and 1.08 V, so the source of
+  the reference current has 0.12 V to 0.23 V left at 1.08 V.
 - The stability, lost-current and noise-density runs use the log stage's
   schematic leaves, because the extraction is flat and has no place to break
-  a loop or probe a device.
+  a loop or probe a device. The levels and margins come from the same
+  stability runs.
+- The supply rejection is a small-signal transfer at one operating point
+  (Iy 20 nA, Ix 125 nA), read at 1 kHz and 10 kHz. No transient with a sine
+  on VDD is run.
 - The sequencer's flow is timed at its own Liberty corners (slow at 1.08 V
   and 125 C, fast at 1.32 V and −40 C), not at the analog corners. The
   routed sequencer is not simulated at gate level, and the flow's own LVS is
@@ -497,5 +647,6 @@ design failures).
 - No periodic noise analysis is run, and devices are silent in transient, so
   every noise figure is an estimate from .noise.
 - While its inputs are held low at start-up, the gain stage's common-mode
-  loop keeps 12 deg of margin at typical (`make gain-startup`) and 10 deg at
-  slow (the same deck run by hand). No row covers that state.
+  loop keeps 9.2 deg of margin at typical (`make gain-startup`). No row
+  covers that state yet.
+- The sleep mode is not built, and its rows stand in `signoff/pending`.
