@@ -55,7 +55,9 @@ def read_raw(path):
     """Read a real ASCII raw file that ngspice's write gives with filetype=ascii.
 
     Vector names may hold spaces, so each is taken between the tabs of its
-    line. Returns a dict of arrays in the file's order of vectors.
+    line. Returns a dict of arrays in the file's order of vectors. ngspice
+    writes some noise vectors of a PSP device twice under one name, and the
+    first of the two is kept.
     """
     lines = Path(path).read_text().splitlines()
     counts = {}
