@@ -100,8 +100,8 @@ foreach case 1 2 3
     echo sink_margin_mv = $&sink_margin_mv
     let branch_na = 1e9 * abs(@n.xota.xms1.nsg13_lv_nmos[ids])
     echo branch_na = $&branch_na
-  end
-  if $case = 1
+
+    * the vcm follower's loop
     alter vinj_vcm acmag = 1
     ac dec 40 1 100meg
     let vxp = v(vcm)
