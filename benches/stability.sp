@@ -98,6 +98,18 @@ foreach case 1 2 3
     echo tail_margin_mv = $&tail_margin_mv
     echo source_margin_mv = $&source_margin_mv
     echo sink_margin_mv = $&sink_margin_mv
+
+    * the gain stage's common-mode sense pair, its tails and its output sinks
+    let sense_margin_mv = 1e3 * min(abs(@n.xamp.xmc1.nsg13_lv_nmos[vds]) - abs(@n.xamp.xmc1.nsg13_lv_nmos[vdss]), abs(@n.xamp.xmc2.nsg13_lv_nmos[vds]) - abs(@n.xamp.xmc2.nsg13_lv_nmos[vdss]))
+    let sense_tail_margin_mv = 1e3 * min(abs(@n.xamp.xmt5.nsg13_lv_nmos[vds]) - abs(@n.xamp.xmt5.nsg13_lv_nmos[vdss]), abs(@n.xamp.xmt6.nsg13_lv_nmos[vds]) - abs(@n.xamp.xmt6.nsg13_lv_nmos[vdss]))
+    let out_sink_margin_mv = 1e3 * min(abs(@n.xamp.xms1.nsg13_lv_nmos[vds]) - abs(@n.xamp.xms1.nsg13_lv_nmos[vdss]), abs(@n.xamp.xms2.nsg13_lv_nmos[vds]) - abs(@n.xamp.xms2.nsg13_lv_nmos[vdss]))
+    echo sense_margin_mv = $&sense_margin_mv
+    echo sense_tail_margin_mv = $&sense_tail_margin_mv
+    echo out_sink_margin_mv = $&out_sink_margin_mv
+    let margin_mv = min(min(min(pair_margin_mv, tail_margin_mv), min(source_margin_mv, sink_margin_mv)), min(min(sense_margin_mv, sense_tail_margin_mv), out_sink_margin_mv))
+    echo margin_mv = $&margin_mv
+    let out_cm_v = (v(outp) + v(outn)) / 2
+    echo out_cm_v = $&out_cm_v
     let branch_na = 1e9 * abs(@n.xota.xms1.nsg13_lv_nmos[ids])
     echo branch_na = $&branch_na
 
