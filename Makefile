@@ -10,7 +10,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all python netlists rtl gds layout-png test function plots conformance-mismatch crossings layout-rules function-mismatch gain-startup flow sampling supply-mismatch
+.PHONY: all python netlists rtl gds layout-png test function plots conformance-mismatch crossings layout-rules function-mismatch function-isolate gain-startup flow sampling supply-mismatch
 all: python netlists rtl gds
 
 python: $(VENV)/ready
@@ -86,6 +86,7 @@ conformance-mismatch: all
 	signoff sim signoff/eldlogratio.toml conformance --corner tt --samples 30
 	signoff sim signoff/eldlogratio.toml conformance --corner slow --samples 30
 	signoff sim signoff/eldlogratio.toml conformance --corner fast --samples 30
+	signoff sim crossings/eldlogratio.toml conformance --corner ff_1v32_0c --samples 30
 
 # the adc's sampling capacitors switched onto the outputs, at Iy 20 nA and 400 nA against 125 nA
 sampling: all
@@ -101,16 +102,24 @@ function-mismatch: all
 	signoff sim signoff/eldlogratio.toml function --corner slow --samples 30
 	$(PYTHON) doc/samples.py build/signoff/eldlogratio.sim.function/spec/function
 
-# each crossing runs the whole circuit, then the operating point with vcm, inx and the margins;
-# every case runs, and a case whose command fails is named at the end
+# the worst samples of function-mismatch again, each with the mismatch of one block taken out
+WORST_SAMPLES ?= 8 2
+MISMATCH_BLOCKS ?= bias testpath logstage logstage:xota_ logstage:xcmfb_ gainamp gaindivider
+function-isolate: python
+	$(PYTHON) doc/block_mismatch.py build/isolate \
+		$(foreach sample,$(WORST_SAMPLES),build/signoff/eldlogratio.sim.function/spec/function/slow_sample_$(sample)) \
+		-- $(MISMATCH_BLOCKS)
+
+# each crossing runs the whole circuit, the output room, then the operating point with vcm, the
+# iref pin, the output common mode and the margins of both stages; every case runs, and a case
+# whose command fails or misses a row is named at the end
+CROSSINGS := ss_1v08_0c ss_1v08_70c ss_1v32_0c ss_1v32_70c ff_1v08_0c ff_1v08_70c ff_1v32_0c ff_1v32_70c fast_wcs slow_bcs
 crossings: all
 	@failed=""; \
-	for bench in function stability; do \
-		signoff sim signoff/eldlogratio.toml $$bench --corner fast --at vdd=1.08 || failed="$$failed $$bench:fast,1.08V"; \
-		signoff sim signoff/eldlogratio.toml $$bench --corner slow --at temp=70 || failed="$$failed $$bench:slow,70C"; \
-		signoff sim signoff/eldlogratio.toml $$bench --corner slow --at vdd=1.32 || failed="$$failed $$bench:slow,1.32V"; \
-		signoff sim crossings/eldlogratio.toml $$bench --corner fast_wcs || failed="$$failed $$bench:fast_wcs"; \
-		signoff sim crossings/eldlogratio.toml $$bench --corner slow_bcs || failed="$$failed $$bench:slow_bcs"; \
+	for corner in $(CROSSINGS); do \
+		for bench in function room stability; do \
+			signoff sim crossings/eldlogratio.toml $$bench --corner $$corner || failed="$$failed $$bench:$$corner"; \
+		done; \
 	done; \
 	if [ -n "$$failed" ]; then echo "crossings with a failed command or a missed row:$$failed"; exit 1; fi
 
