@@ -2,6 +2,7 @@ eldlogratio gain stage alone from a supply ramp, inputs held low and then releas
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
+.lib cornerHBT.lib hbt_typ
 .lib cornerDIO.lib dio_tt
 .option method=gear reltol=1e-4
 .temp 27
@@ -12,7 +13,7 @@ eldlogratio gain stage alone from a supply ramp, inputs held low and then releas
 vdd vdd 0 dc {vdd} pwl(0 0 100u {vdd})
 iiref vdd iref 1u
 vtest test 0 0
-xbias iref ilog igain itest test vdd vcm vcm vdd 0 bias
+xbias iref ilog igain itest test vdd vcm vcm ref_gate ref_gate vdd 0 bias
 vilog vdd ilog 0
 vitest vdd itest 0
 

@@ -4,7 +4,7 @@ eldlogratio test path leakage into the inputs in normal mode
 vdd vdd 0 {vdd}
 vcathode cathode 0 {vdd}
 iiref vdd iref 1u
-xbias iref ilog igain itest test test_b vcm vcm vdd 0 bias
+xbias iref ilog igain itest test test_b vcm vcm ref_gate ref_gate vdd 0 bias
 
 * controls through kit standard cells, test mode off
 vtest test_in 0 0

@@ -21,7 +21,7 @@ xtest_comp test_b control vdd 0 sg13g2_inv_1
 xenable_true enable_true control vdd 0 sg13g2_buf_1
 xenable_comp enable_b control vdd 0 sg13g2_inv_1
 
-xbias iref ilog igain itest test_true test_b vcm vcm vdd 0 bias
+xbias iref ilog igain itest test_true test_b vcm vcm ref_gate ref_gate vdd 0 bias
 xtestpath pdx pdy path_x path_y test_true test_b enable_true enable_b enable_true enable_b enable_true enable_b
 + itest vcm vdd 0 testpath
 vpath_x path_x inx 0

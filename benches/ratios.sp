@@ -6,7 +6,7 @@ vcathode cathode 0 {vdd}
 iiref vdd iref 1u
 
 * bias, with ammeters on its outputs
-xbias iref ilog_out igain_out itest test test_b vcm vcm vdd 0 bias
+xbias iref ilog_out igain_out itest test test_b vcm vcm ref_gate ref_gate vdd 0 bias
 vilog ilog ilog_out 0
 vigain igain igain_out 0
 vitest ratio_ref itest 0

@@ -4,7 +4,13 @@ eldlogratio supply rejection, VDD to outp - outn at Iy = 20 nA and Ix = 125 nA
 
 vdd vdd 0 dc {vdd} ac 0
 vcathode cathode 0 dc {vdd} ac 0
-iiref vdd iref 1u
+
+* reference current from a pmos mirror on vdd, as a real source has, so that
+* its output conductance lets the ripple into iref
+iset reference_gate 0 1u
+xmpset reference_gate reference_gate vdd vdd sg13_lv_pmos w=2u l=10u ng=1 m=1
+xmpref iref_source reference_gate vdd vdd sg13_lv_pmos w=2u l=10u ng=1 m=1
+viref iref_source iref 0
 
 ipdx cathode pdx 125n
 cpdx pdx cathode 10p
@@ -25,6 +31,11 @@ cadcn outn 0 2p
 set numdgt=9
 set wr_singlescale
 set wr_vecnames
+
+* dc current of the reference source
+op
+let iref_source_na = 1e9 * i(viref)
+echo iref_source_na = $&iref_source_na
 
 * slope per neper from the low-frequency transresistance
 alter ipdy acmag = 1

@@ -18,10 +18,13 @@ xtest_comp test_b control vdd 0 sg13g2_inv_1
 xenable_true enable_true control vdd 0 sg13g2_buf_1
 xenable_comp enable_b control vdd 0 sg13g2_inv_1
 
-* vcm follower in the bias block, broken at its feedback input
-xbias iref ilog igain itest test_true test_b vcm vcm_sense vdd 0 bias
+* bias block, the vcm follower broken at its feedback input and the
+* reference broken between its amplifier and the gates of its sources
+xbias iref ilog igain itest test_true test_b vcm vcm_sense ref_drive ref_gate vdd 0 bias
 vinj_vcm vcm_sense vcm dc 0 ac 0
 iinj_vcm 0 vcm dc 0 ac 0
+vinj_ref ref_gate ref_drive dc 0 ac 0
+iinj_ref 0 ref_drive dc 0 ac 0
 xtestpath pdx pdy inx iny test_true test_b enable_true enable_b enable_true enable_b enable_true enable_b
 + itest vcm vdd 0 testpath
 
@@ -124,6 +127,18 @@ foreach case 1 2 3
     let ivp = i(vinj_vcm)
     wrdata vcm_se_{$name}_i.txt ivp
     alter iinj_vcm acmag = 0
+
+    * the reference's loop
+    alter vinj_ref acmag = 1
+    ac dec 40 1 100meg
+    let vxp = v(ref_drive)
+    wrdata ref_se_{$name}_v.txt vxp
+    alter vinj_ref acmag = 0
+    alter iinj_ref acmag = 1
+    ac dec 40 1 100meg
+    let ivp = i(vinj_ref)
+    wrdata ref_se_{$name}_i.txt ivp
+    alter iinj_ref acmag = 0
   end
   foreach number $loops
     if $number = 1

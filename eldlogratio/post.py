@@ -171,6 +171,7 @@ def stability(folder):
         "pm_gain_deg": ("gain", "dm"),
         "pm_gain_cm_deg": ("gain", "cm"),
         "pm_vcm_deg": ("vcm", "se"),
+        "pm_ref_deg": ("ref", "se"),
     }
     for figure, (loop, kind) in loops.items():
         stems = sorted(path.name[:-6] for path in folder.glob(f"{loop}_{kind}_*_v.txt"))

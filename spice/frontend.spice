@@ -12,7 +12,7 @@ xunity_comp unity_b enable_unity vdd vss sg13g2_inv_1
 xdouble_true double_true enable_double vdd vss sg13g2_buf_1
 xdouble_comp double_b enable_double vdd vss sg13g2_inv_1
 
-xbias iref ilog igain itest test_true test_b vcm vcm vdd vss bias
+xbias iref ilog igain itest test_true test_b vcm vcm ref_gate ref_gate vdd vss bias
 xtestpath pdx pdy inx iny test_true test_b quarter_true quarter_b unity_true unity_b double_true double_b
 + itest vcm vdd vss testpath
 xlog inx iny logp logn vcm ilog vdd vss logstage

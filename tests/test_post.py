@@ -228,6 +228,8 @@ def test_stability_takes_the_worst_case_of_each_loop(tmp_path, capsys):
     loop_files(tmp_path, "gain_cm_a", "cm", 1e4, 10.0, 1e5)
     loop_files(tmp_path, "gain_cm_b", "cm", 1e4, 10.0, 1e6)
     single_loop_files(tmp_path, "vcm_se_a", 1e3, 1e3, 1e6)
+    single_loop_files(tmp_path, "ref_se_a", 1e3, 1e3, 1e7)
+    single_loop_files(tmp_path, "ref_se_b", 1e3, 1e3, 1e6)
     post.stability(tmp_path)
     found = figures(capsys)
     assert found["pm_log_deg"] == pytest.approx(found["log_dm_low_deg"])
@@ -236,6 +238,16 @@ def test_stability_takes_the_worst_case_of_each_loop(tmp_path, capsys):
     assert found["pm_gain_cm_deg"] == pytest.approx(found["gain_cm_a_deg"])
     assert found["pm_gain_deg"] > 80
     assert found["pm_vcm_deg"] == pytest.approx(found["vcm_se_a_deg"])
+    assert found["pm_ref_deg"] == pytest.approx(found["ref_se_b_deg"])
+    assert found["ref_se_b_deg"] < found["ref_se_a_deg"]
+
+
+def test_stability_missing_reference_loop_fails(tmp_path):
+    for loop, kind in (("log", "dm"), ("log", "cm"), ("gain", "dm"), ("gain", "cm")):
+        loop_files(tmp_path, f"{loop}_{kind}_a", kind, 1e4, 10.0, 1e6)
+    single_loop_files(tmp_path, "vcm_se_a", 1e3, 1e3, 1e6)
+    with pytest.raises(ValueError, match="ref se"):
+        post.stability(tmp_path)
 
 
 def test_stability_missing_loop_fails(tmp_path):

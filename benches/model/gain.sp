@@ -7,7 +7,7 @@ vdd vdd 0 {vdd}
 iiref vdd iref 1u
 vtest test 0 0
 vtest_b test_b 0 {vdd}
-xbias iref ilog igain itest test test_b vcm vcm vdd 0 bias
+xbias iref ilog igain itest test test_b vcm vcm ref_gate ref_gate vdd 0 bias
 
 * inputs around vcm, where the log stage's cmfb holds them
 vcommon logn vcm 0

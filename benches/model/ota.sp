@@ -7,7 +7,7 @@ vdd vdd 0 {vdd}
 iiref vdd iref 1u
 vtest test 0 0
 vtest_b test_b 0 {vdd}
-xbias iref ilog igain itest test test_b vcm vcm vdd 0 bias
+xbias iref ilog igain itest test test_b vcm vcm ref_gate ref_gate vdd 0 bias
 
 * both inputs at the log stage's input level, the differential source in one
 vlevel iny 0 {level}

@@ -18,7 +18,7 @@ xunity_b enable_unity_b unity_in vdd 0 sg13g2_inv_1
 xdouble enable_double double_in vdd 0 sg13g2_buf_1
 xdouble_b enable_double_b double_in vdd 0 sg13g2_inv_1
 
-xbias iref ilog igain itest test test_b vcm vcm vdd 0 bias
+xbias iref ilog igain itest test test_b vcm vcm ref_gate ref_gate vdd 0 bias
 
 ipdx cathode pdx 125n
 cpdx pdx cathode 10p
