@@ -48,12 +48,12 @@ C {lab_pin.sym} 980 -600 0 0 {name=l22 lab=nbias}
 C {lab_pin.sym} 1020 -570 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 1020 -600 0 1 {name=l24 lab=vss}
 T {nmos unit} 1040 -660 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -600 0 0 {name=MPCB l=62u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -600 0 0 {name=MPCB l=62u w=0.46u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -630 0 1 {name=l25 lab=vdd}
 C {lab_pin.sym} 1180 -600 0 0 {name=l26 lab=pcasc}
 C {lab_pin.sym} 1220 -570 0 1 {name=l27 lab=pcasc}
 C {lab_pin.sym} 1220 -600 0 1 {name=l28 lab=vdd}
-T {sets pcasc so that the pair keeps over 60 mV at slow, 400 nA and vcm 0.51 v} 1240 -660 0 0 0.2 0.2 {}
+T {sets pcasc so that the pair at ss, 1.08 v, 70 c and 400 na and the folding sources at ff, 1.08 v, 0 c keep about equal margins, since one pcasc moves both} 1240 -660 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -300 0 0 {name=M1 l=4u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -330 0 1 {name=l29 lab=fold_p}
 C {lab_pin.sym} -20 -300 0 0 {name=l30 lab=inx}

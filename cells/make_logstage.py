@@ -70,8 +70,9 @@ def logota():
               "sets ncasc so that the sinks and their cascodes keep about 60 mV each at fast and vcm 0.47 v")
     sheet.mos(1000, -600, "MNPC", "n", **NUNIT, d="pcasc", g="nbias", s="vss", b="vss",
               text="nmos unit")
-    sheet.mos(1200, -600, "MPCB", "p", "0.4u", "62u", 1, "pcasc", "pcasc", "vdd", "vdd",
-              "sets pcasc so that the pair keeps over 60 mV at slow, 400 nA and vcm 0.51 v")
+    sheet.mos(1200, -600, "MPCB", "p", "0.46u", "62u", 1, "pcasc", "pcasc", "vdd", "vdd",
+              "sets pcasc so that the pair at ss, 1.08 v, 70 c and 400 na and the folding sources at ff, "
+              "1.08 v, 0 c keep about equal margins, since one pcasc moves both")
 
     # input pair and tail
     sheet.mos(0, -300, "M1", "n", "20u", "4u", 4, "fold_p", "inx", "tail", "vss",

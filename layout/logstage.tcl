@@ -67,7 +67,7 @@ kind n41 sg13_lv_nmos w 4 l 1 nf 1
 kind p41 sg13_lv_pmos w 4 l 1 nf 1
 kind p42 sg13_lv_pmos w 4 l 2 nf 1
 kind punit sg13_lv_pmos w 0.65 l 130 nf 1
-kind mpcb sg13_lv_pmos w 0.4 l 62 nf 1
+kind mpcb sg13_lv_pmos w 0.46 l 62 nf 1
 kind nunit sg13_lv_nmos w 0.25 l 40 nf 1
 kind sink sg13_lv_nmos w 0.15 l 130 nf 1 gate_to_polycont 0.3
 kind mncb sg13_lv_nmos w 0.15 l 100 nf 1 gate_to_polycont 0.3
