@@ -496,3 +496,149 @@ which is no catch. The design was not made noisier for the fault's sake. The fau
 stays in the configuration as a listed miss in ``signoff/pending``, and a
 second fault, the log OTA's input pair entered with a tenth of its length,
 moves the model's noise to 0.0837 % at slow.
+
+vcm moved with process and temperature at the crossings
+-------------------------------------------------------
+
+vcm was a fixed fraction of an NMOS diode whose process and temperature
+shifts cancel on slow cold and fast hot dies, and so add on the other two.
+On ss at 70 C and 1.08 V it read 0.546 V and the log OTA's input pair was
+48 mV out of saturation at Iy = Ix = 400 nA. On ff at 0 C it read 0.437 V
+(bench stability, schematic leaves, crossings configuration). The diode
+also held the iref pin at 0.77 V to 0.96 V. vcm now comes from a
+current-mode bandgap, vcm = R3·(V_EB/R2 + V_T·ln 8/R1), built of kit pnp
+diodes and rhigh ratios, so that the sheet spread of rhigh drops out.
+It reads 0.477 V to 0.482 V at every corner and crossing. The bias copies
+hang on a diode of eight 0.5 um by 40 um units at 125 nA each, and the
+iref pin sits at 0.38 V to 0.46 V. The tries on the way, in scratch
+decks of the whole front end on the schematic leaves:
+
+- Uncascoded core sources let VDD into vcm with 3e-4 V/V at typical and
+  7.5e-3 V/V at fast, from their output conductance. Longer sources alone
+  gave 4.2, 2.7 and 1.8 %/V at L = 6, 12 and 24 um. The sources are now
+  cascoded.
+- A fixed 250 nA amplifier tail left a supply-dependent input offset of
+  0.8 mV/V at fast. The tail now follows the core current.
+- A start-up that sensed the core node locked at 0.12 V with vcm near
+  0.08 V. The start-up now senses the core current, and one R2 is a unit
+  shorter than the other, so the core cannot rest with the pnps off.
+- With the gain stage's sense gate gone from vcm the follower kept 52 to
+  55 degrees. A 1.35 pF capacitor on vcm gives 72 to 76 degrees without
+  that load and 76 to 81 degrees with it.
+- R3 of 15.5 units gave vcm near 0.496 V and of 15⅛ units 0.481 V to
+  0.486 V, which left the input pair 5.7 mV on ss at 70 C and 1.08 V.
+  15 units are kept.
+
+The old diode with the ripple bench's iref from a PMOS mirror read 0.077 %,
+0.33 % and 0.058 % at tt, slow and fast, because the mirror's output
+conductance moved the reference current with VDD and vcm followed it.
+
+Input-pair margin on slow dies when hot
+---------------------------------------
+
+A flat vcm leaves the log OTA's input pair little room on ss at 1.08 V and
+70 C, because the pair's floor rises with the transdiodes' V_SG while row
+vcm_fast holds vcm at 0.47 V or more on fast dies. With vcm at 0.477 V the
+pair kept 9.1 mV at Iy = Ix = 400 nA against a 30 mV target. pcasc moves
+the same margin between the pair and the folding sources, and the sources
+have least room on ff at 1.08 V and 0 C. The first row and the last are
+bench stability on the crossings with the bandgap's vcm. The others are
+scratch operating points of the same deck with vcm forced to 0.475 V:
+
+.. list-table::
+   :header-rows: 1
+
+   * - MPCB
+     - input pair, ss, 1.08 V, 70 C, 400 nA
+     - folding sources, ff, 1.08 V, 0 C
+   * - 0.4 um by 62 um (as built)
+     - 9.1 mV
+     - 34 mV
+   * - 0.5 um by 62 um
+     - 30 mV
+     - 20 mV
+   * - 0.4 um by 50 um
+     - 31 mV
+     - 16 mV
+   * - 1 um by 40 um, less strongly inverted
+     - 112 mV
+     - −42 mV
+   * - 0.46 um by 62 um (built)
+     - 21.5 mV
+     - 25.5 mV
+
+A weaker MPCB narrows the gap between the two cases (6 mV at 1 um by
+40 um against 30 mV as built), but only at a level far from the one the
+sources need. Both margins reach 30 mV only if vcm sits about 15 mV lower
+on slow dies than on fast ones when hot, which the bandgap does not give
+(about 4 mV). The built pcasc balances the two cases, and the 30 mV target
+is not met at either.
+
+Test run started during start-up
+--------------------------------
+
+The 30-sample function run at slow read 0.96 % at its worst sample (sample
+8, mean 0.52 %). Each of the three worst samples (8, 2 and 18) was run
+again on copies with the mismatch of one block taken out (``make
+function-isolate``, ``doc/block_mismatch.py``), which keeps every other
+device's mismatch draw as it was:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - as sampled
+     - bias
+     - test path
+     - log stage
+     - log OTA
+     - log OTA's output sinks
+     - log CMFB
+     - gain amplifier
+     - gain divider
+   * - 8
+     - 0.956 %
+     - 0.700 %
+     - 0.849 %
+     - 0.282 %
+     - 0.284 %
+     - 0.275 %
+     - 0.977 %
+     - 0.955 %
+     - 0.957 %
+   * - 2
+     - 0.897 %
+     - 1.064 %
+     - 0.461 %
+     - 0.452 %
+     - 0.456 %
+     - 0.470 %
+     - 0.896 %
+     - 0.893 %
+     - 0.897 %
+   * - 18
+     - 0.854 %
+     -
+     -
+     -
+     -
+     - 0.421 %
+     -
+     -
+     -
+
+The log OTA's two output sinks (0.15 um by 130 um) carry most of it. The
+kit's 4 nm width sigma gives each a current sigma of 2.7 %. Their mismatch
+did not enter through the DC transfer: the conformance bench's sample 8,
+with the same draws, reads 0.30 %, and 0.3 nA forced into either sink of
+the nominal circuit moves the conformance error by less than 0.01 %. It
+entered through the first test state. The sequence began 0.37 ms after
+the supply ramp, while the log OTA was still slewing its 10 pF loads from
+a few nanoamperes to vcm, so the quarter state's reading was taken on a
+moving output (16 mV of drift over the last half of the state in sample
+8, 2.3 mV without mismatch), and the sinks' mismatch changed that
+trajectory. The function bench now starts the test run 1.4 ms after the
+ramp, when the front end has come up, and the datasheet gives that
+delay as a condition of test mode. With that change, the bandgap vcm and
+the new pcasc, the same run reads 0.73 % at its worst sample and 0.40 %
+on average.
