@@ -1,7 +1,8 @@
 eldlogratio model block, log-stage ota gain and input noise with its cmfb and loads
 .include $ROOT/spice/gainstage.spice
-* klu gives wrong .noise results
-.options sparse
+* klu gives wrong .noise results. the bandgap's second operating point, for the
+* small-signal runs, needs more gmin and source steps than the default at typical
+.options sparse itl1=500 gminsteps=50 srcsteps=50
 
 vdd vdd 0 {vdd}
 iiref vdd iref 1u

@@ -31,7 +31,7 @@ offset and slope.
   |          |
   ADC, 2 pF each side
 
-bias: 1 uA in, plain mirrors out, vcm a buffered fraction of the reference diode
+bias: 1 uA in, plain mirrors out, vcm from a buffered bandgap
 sequencer: clk, rst_n and test_en in, test, enables and ready out
 ```
 

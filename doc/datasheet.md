@@ -29,7 +29,7 @@ that a tester can fit offset and slope.
   |          |
   ADC, 2 pF each side
 
-bias: 1 uA in, plain mirrors out, vcm a buffered fraction of the reference diode
+bias: 1 uA in, plain mirrors out, vcm from a buffered bandgap
 sequencer: clk, rst_n and test_en in, test, enables and ready out
 ```
 
@@ -48,17 +48,19 @@ this by the divider ratio of eight, less a little for its finite loop gain,
 and drives the ADC around vcm. The tester's fit removes the offset and the
 slope, so neither n nor the gain needs to be exact.
 
-vcm is referenced to VSS and does not follow VDD. The 1 uA reference runs a
-long NMOS diode (0.5 um by 40 um) near the current at which slow cold and
-fast hot devices give nearly one gate voltage (0.85 V to 0.87 V at the
-corners). An rhigh divider takes 16/28 of that voltage, so that the
-resistors' sheet spread cancels, and a PMOS-input follower drives vcm from
-the divider tap. vcm is
-0.485 V at typical and stays inside the window that the log stage's input
-pair leaves, at most 0.51 V at slow and at least 0.47 V at fast. A vcm
-that followed VDD would move the input nodes with the supply, and the
-photodiode capacitance would turn that into an error whenever Ix differs
-from Iy.
+vcm is referenced to VSS and does not follow VDD. It comes from a
+current-mode bandgap in the bias block, vcm = R3·(V_EB/R2 + V_T·ln 8/R1),
+built of kit pnp diodes (one against eight) and rhigh units, so that it
+rests on resistor ratios and one V_EB, and the sheet spread of rhigh drops
+out. Its sources are cascoded against the supply, a start-up device acts
+while the core current is under about 250 nA, and a PMOS-input follower
+drives vcm from the bandgap's tap. vcm reads 0.477 V to 0.482 V at every
+corner and at all eight crossings of process, supply and temperature, which
+lies inside the window that the log stage's input pair and tail leave (at
+most 0.498 V on slow dies at 70 C and at least 0.470 V on fast dies at
+70 C). A vcm that followed VDD would move the input nodes with the supply,
+and the photodiode capacitance would turn that into an error whenever Ix
+differs from Iy.
 
 The photodiode cathodes must sit on a quiet bias of their own. Their 10 pF
 couples any ripple between cathode and VSS straight into the inputs, where
@@ -90,7 +92,7 @@ four or eight units into iny.
 | pdx, pdy | in | photodiode anodes, Ix and Iy flow in |
 | logp, logn | out | log-stage outputs, gates only |
 | outp, outn | out | to the ADC, 2 pF each side |
-| iref | in | 1 uA reference current into the bias block, which runs the reference diode and sits at its gate voltage (0.85 V to 0.87 V) |
+| iref | in | 1 uA reference current into the bias block's diode of eight 0.5 um by 40 um units; the pin sits at 0.38 V to 0.46 V, so a source on 1.08 V keeps at least 0.62 V of compliance |
 | test | in | 1 selects test mode |
 | enable_quarter, enable_unity, enable_double | in | ratio select, one-hot while test is 1 |
 | vdd, vss | supply | 1.08 V to 1.32 V |
@@ -270,8 +272,13 @@ to three clock cycles after the edge. The run steps through four states of
 | idle | 0 | none | 1 | |
 
 The tester reads the settled output at the end of each of the three test
-states. In bench function, test_en rises at 0.40 ms and ready returns high
-at 4.37 ms at every corner. Changes of test_en during a run are ignored, a
+states. A run must start only once the front end has come up, at least
+1.2 ms after the supply has reached its level, because the log OTA slews
+its 10 pF loads from a few nanoamperes and reaches its output common mode
+about 1 ms after the ramp. A run started during that time reads the
+quarter state on a moving output. In bench function the supply ramps over
+0.1 ms, test_en rises at 1.40 ms and ready returns high at 5.38 ms at every
+corner. Changes of test_en during a run are ignored, a
 level held high after a run starts no second one, and a test_en already
 high when reset is released starts nothing until it has gone low.
 
