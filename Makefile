@@ -103,7 +103,7 @@ function-mismatch: all
 	$(PYTHON) doc/samples.py build/signoff/eldlogratio.sim.function/spec/function
 
 # the worst samples of function-mismatch again, each with the mismatch of one block taken out
-WORST_SAMPLES ?= 8 2
+WORST_SAMPLES ?= 21 11
 MISMATCH_BLOCKS ?= bias testpath logstage logstage:xota_ logstage:xcmfb_ gainamp gaindivider
 function-isolate: python
 	$(PYTHON) doc/block_mismatch.py build/isolate \

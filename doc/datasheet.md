@@ -140,31 +140,34 @@ the figure was simulated on:
 | Quantity | Conditions | Least | Typical | Greatest | Unit | Source | Bench |
 |---|---|---|---|---|---|---|---|
 | slope at outp − outn, from the tester fit | | 225.2 | 249.6 | 288.0 | mV/neper | extracted | function |
-| offset at outp − outn, from the tester fit | no mismatch | −0.02 | 0.11 | 0.19 | mV | extracted | function |
-| ratio error after the fit, whole circuit with sequencer | Iy 20 to 400 nA | 0.18 | 0.28 | 0.37 | % | extracted | function |
-| ratio error after the fit, DC transfer | Iy 20 to 400 nA | 0.20 | 0.29 | 0.39 | % | extracted | conformance |
+| offset at outp − outn, from the tester fit | no mismatch | −0.00 | 0.13 | 0.22 | mV | extracted | function |
+| ratio error after the fit, whole circuit with sequencer | Iy 20 to 400 nA | 0.21 | 0.29 | 0.37 | % | extracted | function |
+| ratio error after the fit, DC transfer | Iy 20 to 400 nA | 0.21 | 0.29 | 0.37 | % | extracted | conformance |
 | ratio error after the fit, model | Iy 20 to 400 nA | 0.08 | 0.29 | 0.40 | % | model | model |
 | model against transistors, log-stage output | Iy 20 to 400 nA | 0.057 | 0.062 | 0.062 | mV | model, extracted | model |
-| ratio error over 0 C to 70 C after a 27 C correction | PTAT slope scaling | 1.14 | 1.46 | 1.46 | % | model | model |
+| ratio error over 0 C to 70 C after a 27 C correction | PTAT slope scaling | 1.22 | 1.53 | 1.56 | % | model | model |
 | ratio error after the fit, 2 nA to 2 uA (stretch, unmet) | log-stage output | | 5.17 | | % | extracted | wide |
-| settling after test mode, within 0.1 % of ratio | Iy = 20 nA | 310 | 320 | 353 | us | extracted | function |
-| lowest level of outp and outn after test mode | Iy 20 to 400 nA | 0.219 | 0.253 | 0.285 | V | extracted | function |
-| highest level of outp and outn after test mode | Iy 20 to 400 nA | 0.698 | 0.710 | 0.748 | V | extracted | function |
-| −3 dB bandwidth at logp − logn | Iy = Ix = 20 nA | 3.71 | 3.91 | 3.91 | kHz | extracted | response |
-| −3 dB bandwidth at outp − outn | Iy = Ix = 20 nA | 3.70 | 3.91 | 3.91 | kHz | extracted | response |
+| settling after test mode, within 0.1 % of ratio | Iy = 20 nA | 320 | 336 | 351 | us | extracted | function |
+| lowest level of outp and outn after test mode | Iy 20 to 400 nA | 0.218 | 0.248 | 0.270 | V | extracted | function |
+| highest level of outp and outn after test mode | Iy 20 to 400 nA | 0.682 | 0.706 | 0.746 | V | extracted | function |
+| −3 dB bandwidth at logp − logn | Iy = Ix = 20 nA | 3.70 | 3.80 | 3.80 | kHz | extracted | response |
+| −3 dB bandwidth at outp − outn | Iy = Ix = 20 nA | 3.70 | 3.80 | 3.80 | kHz | extracted | response |
 | rms ratio noise, 10 Hz to 1 kHz, from .noise (an estimate) | Iy = Ix = 20 nA | 0.066 | 0.070 | 0.075 | % | extracted | noise |
 | rms ratio noise, 10 Hz to 1 kHz, model | Iy = Ix = 20 nA | 0.066 | 0.070 | 0.075 | % | model | model |
 | rms ratio noise of the photocurrents' own shot noise | Iy = Ix = 20 nA | 0.0176 | 0.0177 | 0.0177 | % | model | model |
 | ratio error amplitude for 10 mV on VDD, 1 kHz and 10 kHz | Iy 20 nA, quiet cathodes | 0.027 | 0.033 | 0.033 | % | extracted | ripple |
-| vcm | | 0.483 | 0.485 | 0.494 | V | leaves | stability |
+| vcm | | 0.478 | 0.480 | 0.481 | V | leaves | stability |
+| iref pin | | 0.381 | 0.421 | 0.460 | V | leaves | stability |
+| room of outp and outn to either rail | Iy 400 nA against Ix 20 nA, and the reverse | 60.8 | 109 | 139 | mV | extracted | room |
 | phase margin, log loop | Iy = Ix, 20 to 400 nA | 72.3 | 73.5 | 89.1 | deg | leaves | stability |
 | phase margin, log-stage CMFB | Iy = Ix, 20 to 400 nA | 87.3 | 87.3 | 87.6 | deg | leaves | stability |
 | phase margin, gain loop | no signal, Iy 20 nA and 400 nA | 61.0 | 65.6 | 69.7 | deg | leaves | stability |
-| phase margin, gain-stage CMFB | no signal, Iy 20 nA and 400 nA | 62.7 | 70.2 | 75.3 | deg | leaves | stability |
-| phase margin, vcm follower | with its loads | 71.5 | 72.3 | 73.6 | deg | leaves | stability |
-| current lost from an input | Iy = Ix = 20 nA | 0.014 | 0.023 | 0.071 | nA | leaves | lost |
-| leakage of the test path into an input | test mode off, 70 C | 0.011 | 0.019 | 0.051 | nA | extracted | leakage |
-| supply power | 1.2 V, test mode off | | 13.9 | | uW | extracted | power |
+| phase margin, gain-stage CMFB | no signal, Iy 20 nA and 400 nA | 62.9 | 70.3 | 75.2 | deg | leaves | stability |
+| phase margin, vcm follower | with its loads | 76.7 | 78.4 | 80.4 | deg | leaves | stability |
+| phase margin, bandgap loop of vcm | | 75.0 | 75.8 | 77.2 | deg | leaves | stability |
+| current lost from an input | Iy = Ix = 20 nA | 0.014 | 0.022 | 0.070 | nA | leaves | lost |
+| leakage of the test path into an input | test mode off, 70 C | 0.015 | 0.024 | 0.052 | nA | extracted | leakage |
+| supply power | 1.2 V, test mode off | | 16.6 | | uW | extracted | power |
 
 The typical phase margin is the worst over the currents at tt. The lowest
 and highest output levels are read from the end of the test sequence to the
@@ -174,13 +177,13 @@ The mismatch rows run 30 fixed-seed samples at typical in the same run.
 
 | Quantity | sigma | Unit | Source | Bench |
 |---|---|---|---|---|
-| offset at the log-stage output, Iy = Ix = 125 nA | 1.35 | mV | extracted | offset |
-| error of the test ratio 1/4 | 0.21 | % | extracted | ratios |
-| error of the test ratio 1 | 0.13 | % | extracted | ratios |
-| error of the test ratio 2 | 0.10 | % | extracted | ratios |
+| offset at the log-stage output, Iy = Ix = 125 nA | 1.72 | mV | extracted | offset |
+| error of the test ratio 1/4 | 0.27 | % | extracted | ratios |
+| error of the test ratio 1 | 0.17 | % | extracted | ratios |
+| error of the test ratio 2 | 0.15 | % | extracted | ratios |
 
 Row conformance_mismatch holds every one of 30 fixed-seed samples of the
-conformance bench at typical within 1 %. The worst is 0.68 % (sample 22).
+conformance bench at typical within 1 %. The worst is 0.61 % (sample 12).
 
 The noise bench integrates the .noise density at the gain-stage output and
 divides it by the slope there, so it holds the gain stage's noise too.
@@ -193,8 +196,8 @@ apart.
 VDD ripple reaches the output through three paths, and bench ripple
 measures their sum as a small-signal transfer from VDD to outp − outn at
 Iy 20 nA and Ix 125 nA, scaled to 10 mV and turned into a ratio error with
-the slope at the output. vcm follows VDD with less than 1e-3 V/V, so the
-input nodes stay still to first order. What is left is the input nodes'
+the slope at the output. vcm follows VDD with less than 1e-3 V/V at 1 kHz and
+2.6e-3 V/V at 10 kHz, so the input nodes stay still to first order. What is left is the input nodes'
 residual common-mode ripple through the photodiode capacitance, and the
 gain stage's own supply error at that asymmetric operating point, which
 partly cancel. Row supply_ripple holds the larger of the 1 kHz and 10 kHz
@@ -203,13 +206,13 @@ from the same run, log stage extracted.
 
 | Quantity | tt | slow | fast | Unit |
 |---|---|---|---|---|
-| VDD to outp − outn, 1 kHz | 0.0081 | 0.0060 | 0.0082 | V/V |
-| VDD to outp − outn, 10 kHz | 0.0044 | 0.0027 | 0.0058 | V/V |
+| VDD to outp − outn, 1 kHz | 0.0081 | 0.0063 | 0.0082 | V/V |
+| VDD to outp − outn, 10 kHz | 0.0045 | 0.0029 | 0.0055 | V/V |
 | ratio error for 10 mV, 1 kHz | 0.033 | 0.027 | 0.028 | % |
-| ratio error for 10 mV, 10 kHz | 0.018 | 0.012 | 0.020 | % |
-| VDD to vcm, 10 kHz | 5.9e-4 | 7.1e-4 | 6.1e-4 | V/V |
-| VDD to inx, 10 kHz | 2.5e-3 | 2.7e-3 | 2.5e-3 | V/V |
-| cathodes on VDD: VDD to outp − outn, 1 kHz | 0.637 | 0.573 | 0.733 | V/V |
+| ratio error for 10 mV, 10 kHz | 0.018 | 0.013 | 0.019 | % |
+| VDD to vcm, 10 kHz | 2.3e-3 | 2.6e-3 | 2.0e-3 | V/V |
+| VDD to inx, 10 kHz | 2.6e-3 | 2.7e-3 | 2.6e-3 | V/V |
+| cathodes on VDD: VDD to outp − outn, 1 kHz | 0.635 | 0.572 | 0.733 | V/V |
 | cathodes on VDD: ratio error for 10 mV, 1 kHz | 2.58 | 2.58 | 2.57 | % |
 
 Over 30 fixed-seed mismatch samples at typical (`make supply-mismatch`) the
@@ -221,22 +224,44 @@ frequency and passes 0.1 % between 50 kHz and 100 kHz.
 ## Levels and headroom
 
 vcm is referenced to VSS, so the input level inx = vcm + V_SG moves with
-the transdiodes' V_SG over the corners, while the ceiling of the log OTA's
-input pair follows VDD through its folding sources. pcasc is set so that
-the pair keeps at least 60 mV of V_DS − V_DSsat at slow with Iy = Ix =
-400 nA. Bench stability prints these levels at its operating point, on the
-schematic leaves of the log stage.
+the transdiodes' V_SG over process and temperature, while the ceiling of
+the log OTA's input pair follows VDD through its folding sources. The pair
+has least room on slow dies at 1.08 V and 70 C, and the folding sources
+and the tail on fast dies at 1.08 V and 0 C. One pcasc moves margin
+between the pair and the sources, and it is set so that those two cases
+keep about equal margins. The gain stage's output common mode is still
+vcm, and its sense pair has least room on slow dies when hot.
 
-| Quantity | Iy = Ix | tt | slow | fast | Unit |
-|---|---|---|---|---|---|
-| vcm | | 0.485 | 0.494 | 0.483 | V |
-| inx | 20 nA | 0.636 | 0.728 | 0.522 | V |
-| inx | 400 nA | 0.731 | 0.814 | 0.633 | V |
-| input pair, V_DS − V_DSsat | 400 nA | 184 | 81 | 271 | mV |
-| tail and its cascode, least V_DS − V_DSsat | 20 nA | 102 | 102 | 102 | mV |
-| folding sources, V_DS − V_DSsat | | 49 | 45 | 56 | mV |
-| output sinks, V_DS − V_DSsat | | 71 | 69 | 75 | mV |
-| output branch current | | 6.25 | 6.19 | 5.93 | nA |
+Bench stability prints the levels and the smallest V_DS − V_DSsat of each
+device group at its operating point (Iy = Ix = 20 nA, 100 nA and 400 nA,
+the least of the three), on the schematic leaves of the log stage. The
+typical, slow and fast rows come from the run of `signoff run`, the
+crossings from `make crossings`. Rows margin_slow_hot and margin_fast_cold
+hold the least of all these groups at ss, 1.08 V, 70 C and at ff, 1.08 V,
+0 C to at least 0 mV, with a design target of 30 mV.
+
+| Case | vcm (V) | iref pin (V) | output common mode (V) | input pair (mV) | tail (mV) | folding sources (mV) | sinks (mV) | gain sense pair (mV) | its tails (mV) | gain output sinks (mV) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt, 1.2 V, 27 C | 0.480 | 0.421 | 0.476 | 199 | 101 | 39 | 70 | 183 | 175 | 327 |
+| ss, 1.08 V, 0 C (slow) | 0.478 | 0.460 | 0.476 | 105 | 102 | 34 | 69 | 48 | 133 | 339 |
+| ff, 1.32 V, 70 C (fast) | 0.481 | 0.381 | 0.481 | 284 | 102 | 45 | 75 | 316 | 226 | 313 |
+| ss, 1.08 V, 70 C | 0.477 | 0.460 | 0.470 | 22 | 126 | 51 | 97 | 7.4 | 151 | 300 |
+| ss, 1.32 V, 0 C | 0.478 | 0.460 | 0.475 | 336 | 103 | 36 | 69 | 279 | 136 | 338 |
+| ss, 1.32 V, 70 C | 0.477 | 0.460 | 0.469 | 251 | 130 | 53 | 97 | 238 | 155 | 299 |
+| ff, 1.08 V, 0 C | 0.482 | 0.383 | 0.482 | 134 | 72 | 25 | 45 | 126 | 199 | 347 |
+| ff, 1.08 V, 70 C | 0.481 | 0.381 | 0.481 | 53 | 101 | 44 | 75 | 83 | 222 | 313 |
+| ff, 1.32 V, 0 C | 0.482 | 0.383 | 0.482 | 367 | 73 | 27 | 45 | 359 | 202 | 346 |
+
+The iref pin sits at 0.38 V to 0.46 V in every case, so a source of the
+reference current on a 1.08 V supply keeps at least 0.62 V of compliance.
+Each output branch of the log OTA carries 6.2 nA at slow.
+
+The room of outp and outn to either rail at the ends of the input range
+(Iy 400 nA against Ix 20 nA, and the reverse, bench room, log stage
+extracted) is 109 mV at typical, 139 mV at slow and 61 mV at fast, and
+down to 51 mV on slow dies at 1.32 V and 70 C. Row output_room asks for
+100 mV at every corner and is not met, because the output common mode does
+not rise with the supply.
 
 ## Sampling by the ADC
 
@@ -525,45 +550,37 @@ range. Every sample is within 1 %.
 | slow | 0.134 | 0.188 | 0.755 |
 | fast | 0.130 | 0.086 | 0.638 |
 
-`make crossings` runs the function bench, then the stability bench with its
-operating point, at five crossings of the ranges. The first three keep the
-passives of their corner (best-case with fast devices, worst-case with slow
-ones). The last two set the devices of one corner against the passives of
-the other, from corners that `crossings/eldlogratio.toml` adds to the
-project's configuration. Every crossing meets the 1 % limit of row function.
-The output range is the lowest and the highest level of outp and outn from
-the end of the test sequence to the end of the run.
+`make crossings` runs the function bench, bench room and the stability
+bench with its operating point at all eight crossings of ss and ff, 1.08 V
+and 1.32 V, 0 C and 70 C (ss with worst-case passives, ff with best-case),
+and at two crossings of passives against transistors, from corners that
+`crossings/eldlogratio.toml` adds to the project's configuration. Every
+crossing meets the 1 % limit of row function. The output range is the
+lowest and the highest level of outp and outn from the end of the test
+sequence to the end of the run. The levels and margins at the same runs
+are in the table under Levels and headroom.
 
-| Crossing | ratio error after the fit (%) | settling after test mode (us) | output range (V) |
-|---|---|---|---|
-| fast devices, 70 C, 1.08 V | 0.18 | 335 | 0.221 to 0.746 |
-| slow devices, 70 C, 1.08 V | 0.17 | 442 | 0.278 to 0.802 |
-| slow devices, 0 C, 1.32 V | 0.37 | 336 | 0.284 to 0.698 |
-| fast devices, worst-case passives, 70 C, 1.32 V | 0.13 | 423 | 0.231 to 0.762 |
-| slow devices, best-case passives, 70 C, 1.08 V | 0.07 | 335 | 0.269 to 0.789 |
+| Crossing | ratio error after the fit (%) | settling after test mode (us) | output range (V) | output room (mV) |
+|---|---|---|---|---|
+| ss, 1.08 V, 0 C | 0.37 | 351 | 0.270 to 0.682 | 139 |
+| ss, 1.08 V, 70 C | 0.15 | 442 | 0.208 to 0.732 | 55 |
+| ss, 1.32 V, 0 C | 0.37 | 338 | 0.268 to 0.683 | 137 |
+| ss, 1.32 V, 70 C | 0.14 | 427 | 0.206 to 0.733 | 51 |
+| ff, 1.08 V, 0 C | 0.35 | 267 | 0.275 to 0.690 | 144 |
+| ff, 1.08 V, 70 C | 0.23 | 336 | 0.219 to 0.744 | 64 |
+| ff, 1.32 V, 0 C | 0.35 | 254 | 0.275 to 0.691 | 143 |
+CROSSROWS
 
-The levels at the same crossings, from bench stability on the schematic
-leaves of the log stage, with the input pair's V_DS − V_DSsat at
-Iy = Ix = 20 nA, 100 nA and 400 nA:
+The command names as failed every case whose bench misses a row there.
+At every crossing at 70 C row output_room is missed (51 mV to 64 mV), as
+at the fast corner. Rows vcm_slow and vcm_fast are judged at each crossing
+by `signoff sim` and hold at every one (0.477 V to 0.482 V).
 
-| Crossing | vcm (V) | iref (V) | inx at 20 nA, 400 nA (V) | input pair (mV) | folding sources (mV) | branch (nA) |
-|---|---|---|---|---|---|---|
-| fast devices, 70 C, 1.08 V | 0.483 | 0.853 | 0.522, 0.633 | 138, 86, 41 | 54 | 5.8 |
-| slow devices, 70 C, 1.08 V | 0.546 | 0.961 | 0.682, 0.792 | 45, −6, −48 | 64 | 6.1 |
-| slow devices, 0 C, 1.32 V | 0.494 | 0.869 | 0.728, 0.814 | 388, 347, 312 | 47 | 6.3 |
-| fast devices, worst-case passives, 70 C, 1.32 V | 0.488 | 0.862 | 0.528, 0.638 | 364, 311, 266 | 55 | 6.1 |
-| slow devices, best-case passives, 70 C, 1.08 V | 0.539 | 0.951 | 0.676, 0.786 | 51, 0, −43 | 65 | 5.9 |
-
-On slow devices at 70 C and 1.08 V the reference diode sits above the
-current at which its gate voltage holds still with temperature, so vcm rises
-to 0.54 V to 0.55 V, above the 0.51 V that row vcm_slow allows at the slow
-corner, and the input pair runs out of saturation from about 100 nA up.
-The log loop keeps enough gain there for row function (0.17 % and 0.07 %),
-so the case is listed in `signoff/pending` rather than mended. With vcm at
-0.45·VDD the pair was already in triode there (about −68 mV at 400 nA, in a
-scratch run of the earlier design). The iref pin sits at up to 0.96 V in
-the same case, which leaves the source of the reference current 0.12 V at
-1.08 V.
+The conformance bench's 30 fixed-seed samples at ff, 1.32 V, 0 C
+(`make conformance-mismatch`, its fourth command) all converge, and every
+sample is within 1 %: the worst reads 0.670 % (sample 12), with a sigma of
+0.141 %, and the run without mismatch reads 0.354 %. Sample 18 had failed
+its operating point there before the bandgap replaced the diode.
 
 `make supply-mismatch` runs bench ripple with 30 fixed-seed mismatch
 samples at typical (0.028 % to 0.039 %), and `make sampling` runs bench
@@ -572,52 +589,26 @@ sampling at the three corners (see Sampling by the ADC).
 `make function-mismatch` runs the function bench with 30 fixed-seed
 mismatch samples at the slow corner, and `doc/samples.py` collects each
 sample's figures. No sample failed, and every one is within 1 %. Over the
-samples the ratio error after the fit has a mean of 0.52 % and a sigma of
-0.20 %, the worst being 0.96 % (sample 8), and the settling time after test
-mode runs from 308 us to 442 us. The worst samples carry the largest output
-offsets (28 mV and 31 mV at outp − outn for samples 8 and 2) and err most
-at 20 nA. The same run of the earlier design, with vcm at 0.45·VDD and the
-earlier OTA sizes, gave a mean of 0.40 % and a worst of 0.74 %. The cause of
-the rise has not been isolated, and the margin to the limit at slow under
-mismatch is now 4 %.
+samples the ratio error after the fit has a mean of 0.40 % and a sigma of
+0.13 %, the worst being 0.73 % (sample 21), and the settling time after test
+mode runs from 328 us to 396 us. The run without mismatch reads 0.37 %.
 
-| Run | ratio error after the fit (%) | settling after test mode (us) |
-| slow, no mismatch | 0.365 | 353 |
-| slow, sample 1 | 0.557 | 308 |
-| slow, sample 2 | 0.897 | 308 |
-| slow, sample 3 | 0.687 | 365 |
-| slow, sample 4 | 0.458 | 371 |
-| slow, sample 5 | 0.539 | 322 |
-| slow, sample 6 | 0.330 | 355 |
-| slow, sample 7 | 0.191 | 351 |
-| slow, sample 8 | 0.956 | 371 |
-| slow, sample 9 | 0.269 | 399 |
-| slow, sample 10 | 0.593 | 355 |
-| slow, sample 11 | 0.487 | 351 |
-| slow, sample 12 | 0.488 | 358 |
-| slow, sample 13 | 0.474 | 351 |
-| slow, sample 14 | 0.734 | 355 |
-| slow, sample 15 | 0.386 | 335 |
-| slow, sample 16 | 0.318 | 320 |
-| slow, sample 17 | 0.670 | 381 |
-| slow, sample 18 | 0.854 | 338 |
-| slow, sample 19 | 0.289 | 335 |
-| slow, sample 20 | 0.336 | 351 |
-| slow, sample 21 | 0.563 | 351 |
-| slow, sample 22 | 0.734 | 335 |
-| slow, sample 23 | 0.545 | 396 |
-| slow, sample 24 | 0.227 | 353 |
-| slow, sample 25 | 0.428 | 345 |
-| slow, sample 26 | 0.478 | 345 |
-| slow, sample 27 | 0.269 | 336 |
-| slow, sample 28 | 0.447 | 365 |
-| slow, sample 29 | 0.787 | 396 |
-| slow, sample 30 | 0.544 | 442 |
+The same run before the bandgap and the later start of the test run read
+0.96 % at its worst sample (mean 0.52 %). `make function-isolate
+WORST_SAMPLES="8 2 18"` reran the
+three worst samples of that run with the mismatch of one block taken out,
+on copies that keep every other device's draw (`doc/block_mismatch.py`).
+The log OTA's two output sinks carried most of the error (0.956 %, 0.897 %
+and 0.854 % fell to 0.275 %, 0.470 % and 0.421 %), through the start-up
+trajectory of the log stage while the first test state was read, as the
+design failures describe. The isolation was not repeated on the samples
+of the run above.
 
 `make gain-startup` runs the gain stage alone from a supply ramp, which
 shows the common-mode limit cycle that devices MB1 and MB2 prevent (see the
-design failures). Its common-mode loop keeps 9.2 deg of margin with the
-inputs held low and 70.2 deg once they are released, at typical.
+design failures). With the bandgap's vcm its common-mode loop keeps 8.8 deg
+of margin with the inputs held low, at typical. The released margin was not
+read again (70.2 deg with the earlier vcm).
 
 ## Not run or not met
 
@@ -633,13 +624,17 @@ inputs held low and 70.2 deg once they are released, at typical.
   `signoff/pending`, so `signoff run signoff/eldlogratio.toml` ends in
   SIGNOFF OPEN. Fault ota_pair_length moves the same row and is caught at
   slow alone, 5 % over the limit.
-- On slow devices at 70 C and 1.08 V, a crossing outside the three corners,
-  vcm is 0.54 V to 0.55 V and the log input pair leaves saturation from
-  about 100 nA up. Row function still holds there. The case is listed in
+- Row output_room is unmet at fast. The gain stage's outputs sit at vcm
+  (0.48 V) at every supply, so with Iy 400 nA against Ix 20 nA the low
+  output comes within 61 mV of VSS (bench room). The output common mode of
+  about 0.45·VDD from a switched divider of the gain stage's own, with a
+  sense pair that has room for it, is not built yet, and the row stands in
   `signoff/pending`.
-- The iref pin sits at the reference diode's gate, 0.85 V to 0.87 V at the
-  corners and 0.96 V on slow devices at 70 C and 1.08 V, so the source of
-  the reference current has 0.12 V to 0.23 V left at 1.08 V.
+- The design target of 30 mV for the margin rows is not met. On slow
+  devices at 70 C and 1.08 V the least margin is the gain stage's sense
+  pair at 7.4 mV and the log input pair at 21.5 mV, and on fast devices at
+  0 C and 1.08 V the log OTA's folding sources keep 25.5 mV. The attempts
+  are recorded in the design failures.
 - The stability, lost-current and noise-density runs use the log stage's
   schematic leaves, because the extraction is flat and has no place to break
   a loop or probe a device. The levels and margins come from the same
@@ -654,6 +649,14 @@ inputs held low and 70.2 deg once they are released, at typical.
 - No periodic noise analysis is run, and devices are silent in transient, so
   every noise figure is an estimate from .noise.
 - While its inputs are held low at start-up, the gain stage's common-mode
-  loop keeps 9.2 deg of margin at typical (`make gain-startup`). No row
+  loop keeps 8.8 deg of margin at typical (`make gain-startup`). No row
   covers that state yet.
 - The sleep mode is not built, and its rows stand in `signoff/pending`.
+- vcm under mismatch is not measured. The bandgap amplifier's offset is
+  estimated at 3 mV to 4 mV sigma at vcm.
+- VDD reaches vcm with 2.0e-3 to 2.6e-3 V/V at 10 kHz, against about 6e-4
+  V/V with the earlier diode. Row supply_ripple does not move (0.018 % at
+  10 kHz at typical), and the cause is not isolated.
+- The bandgap's start-up from a supply ramp is shown by the function bench
+  at the corners and crossings, and by scratch transients with a 1 us
+  supply step (vcm within 1 % after 4.7 us to 12.5 us). No row holds it.
