@@ -495,7 +495,9 @@ run under this fault also failed to find an operating point at typical,
 which is no catch. The design was not made noisier for the fault's sake. The fault
 stays in the configuration as a listed miss in ``signoff/pending``, and a
 second fault, the log OTA's input pair entered with a tenth of its length,
-moves the model's noise to 0.0837 % at slow.
+moves the model's noise to 0.0837 % at slow. With the bandgap's vcm and the wider pcasc
+diode the fault reads 0.0791 % at slow (0.0750 % without it), and
+ota_pair_length reads 0.0833 %.
 
 vcm moved with process and temperature at the crossings
 -------------------------------------------------------

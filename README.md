@@ -102,7 +102,7 @@ gain_pair_area, is no longer caught since the log OTA's noise was lowered
 (the model's noise reads 0.0791 % at slow under it), and it stands as a
 listed miss in `signoff/pending`, so `signoff run
 signoff/eldlogratio.toml` ends in SIGNOFF OPEN, not SIGNOFF PASS. A second
-fault, ota_pair_length, moves the same row and is caught (0.0837 % at
+fault, ota_pair_length, moves the same row and is caught (0.0833 % at
 slow). The drawn log stage has a configuration of its own,
 `signoff/logstage.toml`, which passes the kit's DRC deck, LVS, extraction
 and its row (the -3 dB bandwidth of the log stage alone, 3.25 kHz at fast,

@@ -419,7 +419,7 @@ lies after the log stage.
 Row model_noise holds the model's noise to the specification's noise limit,
 so that a slip which raises a density the model reads is caught. The
 planted fault ota_pair_length, the log OTA's input pair at a tenth of its
-length, reads 0.0837 % at slow and is caught there alone. The older fault
+length, reads 0.0833 % at slow and is caught there alone. The older fault
 gain_pair_area, the gain stage's signal pair at a tenth of its area, reads
 0.0791 % at slow since the OTA's noise was lowered, and stands as a listed
 miss in `signoff/pending`.
@@ -569,11 +569,16 @@ are in the table under Levels and headroom.
 | ff, 1.08 V, 0 C | 0.35 | 267 | 0.275 to 0.690 | 144 |
 | ff, 1.08 V, 70 C | 0.23 | 336 | 0.219 to 0.744 | 64 |
 | ff, 1.32 V, 0 C | 0.35 | 254 | 0.275 to 0.691 | 143 |
-CROSSROWS
+| ff, 1.32 V, 70 C | 0.21 | 320 | 0.218 to 0.746 | 61 |
+| ff, 1.32 V, 70 C, worst-case passives | 0.21 | 442 | 0.219 to 0.750 | 61 |
+| ss, 1.08 V, 70 C, best-case passives | 0.14 | 320 | 0.211 to 0.732 | 60 |
 
 The command names as failed every case whose bench misses a row there.
 At every crossing at 70 C row output_room is missed (51 mV to 64 mV), as
-at the fast corner. Rows vcm_slow and vcm_fast are judged at each crossing
+at the fast corner, and no other row is missed. With best-case passives
+on slow devices at 1.08 V and 70 C the log input pair keeps 17 mV and the
+gain stage's sense pair 41 mV, and with worst-case passives on fast
+devices at 1.32 V and 70 C every margin is 45 mV or more. Rows vcm_slow and vcm_fast are judged at each crossing
 by `signoff sim` and hold at every one (0.477 V to 0.482 V).
 
 The conformance bench's 30 fixed-seed samples at ff, 1.32 V, 0 C
