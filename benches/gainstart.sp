@@ -17,9 +17,10 @@ xbias iref ilog igain itest test vdd vcm vcm ref_gate ref_gate vdd 0 bias
 vilog vdd ilog 0
 vitest vdd itest 0
 
-* log-stage outputs held near 0.15 V, as while the log ota slews its 10 pF
-* loads after power-up, then released to vcm (0.484 V at typical) with 20 mV
-* between them
+* log-stage outputs held at 0.15 V, one level that they pass through while
+* the log ota slews its 10 pF loads after power-up (with the bandgap's vcm
+* they start lower), then released to 0.484 V, near vcm, with 20 mV between
+* them
 vlogp logp_source 0 dc 0.15 pwl(0 0 100u 0.15 1m 0.15 1.05m 0.494)
 vlogn logn_source 0 dc 0.15 pwl(0 0 100u 0.15 1m 0.15 1.05m 0.474)
 rlogp logp_source logp 100k

@@ -58,7 +58,8 @@ drives vcm from the bandgap's tap. vcm reads 0.477 V to 0.482 V at every
 corner and at all eight crossings of process, supply and temperature, which
 lies inside the window that the log stage's input pair and tail leave (at
 most 0.498 V on slow dies at 70 C and at least 0.470 V on fast dies at
-70 C). A vcm that followed VDD would move the input nodes with the supply,
+70 C, both without mismatch; vcm under mismatch is under Not run or not
+met). A vcm that followed VDD would move the input nodes with the supply,
 and the photodiode capacitance would turn that into an error whenever Ix
 differs from Iy.
 
@@ -230,7 +231,9 @@ has least room on slow dies at 1.08 V and 70 C, and the folding sources
 and the tail on fast dies at 1.08 V and 0 C. One pcasc moves margin
 between the pair and the sources, and it is set so that those two cases
 keep about equal margins. The gain stage's output common mode is still
-vcm, and its sense pair has least room on slow dies when hot.
+vcm, and its sense pair has least room on slow dies when hot. The levels
+and margins below hold without mismatch (see Not run or not met for vcm
+under mismatch).
 
 Bench stability prints the levels and the smallest V_DS − V_DSsat of each
 device group at its operating point (Iy = Ix = 20 nA, 100 nA and 400 nA,
@@ -609,11 +612,13 @@ trajectory of the log stage while the first test state was read, as the
 design failures describe. The isolation was not repeated on the samples
 of the run above.
 
-`make gain-startup` runs the gain stage alone from a supply ramp, which
-shows the common-mode limit cycle that devices MB1 and MB2 prevent (see the
-design failures). With the bandgap's vcm its common-mode loop keeps 8.8 deg
-of margin with the inputs held low, at typical. The released margin was not
-read again (70.2 deg with the earlier vcm).
+`make gain-startup` runs the gain stage alone from a supply ramp with its
+inputs held at 0.15 V and then released, and shows the common-mode limit
+cycle that devices MB1 and MB2 remove at that held level (see the design
+failures). With the bandgap's vcm its common-mode loop keeps 8.8 deg of
+margin with the inputs held at 0.15 V, at typical. The bench holds no lower
+level; what happens below it is under Not run or not met. The released
+margin was not read again (70.2 deg with the earlier vcm).
 
 ## Not run or not met
 
@@ -653,12 +658,20 @@ read again (70.2 deg with the earlier vcm).
   not run.
 - No periodic noise analysis is run, and devices are silent in transient, so
   every noise figure is an estimate from .noise.
-- While its inputs are held low at start-up, the gain stage's common-mode
-  loop keeps 8.8 deg of margin at typical (`make gain-startup`). No row
-  covers that state yet.
+- With its inputs held at 0.15 V the gain stage's common-mode loop keeps
+  8.8 deg of margin at typical (`make gain-startup`). At the lower levels
+  that the log outputs reach early in a start-up the loop has almost no
+  margin, so outp and outn ring in common mode after a fast supply ramp,
+  and oscillate in common mode while a slow ramp is still below the
+  operating range. No row covers that state yet (pm_gain_cmfb_held stands
+  in `signoff/pending` with the sleep mode).
 - The sleep mode is not built, and its rows stand in `signoff/pending`.
-- vcm under mismatch is not measured. The bandgap amplifier's offset is
-  estimated at 3 mV to 4 mV sigma at vcm.
+- vcm under mismatch is read only at typical: bench ratios, run by
+  `signoff run` with 30 fixed-seed samples, prints vcm_v in every sample,
+  and it reads 0.460 V to 0.491 V with a sigma of 7.6 mV (bias block on
+  its schematic). The window statement under Operation and the margins
+  under Levels and headroom hold without mismatch, and this sigma is as
+  large as the least of those margins.
 - VDD reaches vcm with 2.0e-3 to 2.6e-3 V/V at 10 kHz, against about 6e-4
   V/V with the earlier diode. Row supply_ripple does not move (0.018 % at
   10 kHz at typical), and the cause is not isolated.
