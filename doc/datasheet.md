@@ -613,10 +613,12 @@ design failures describe. The isolation was not repeated on the samples
 of the run above.
 
 `make gain-startup` runs the gain stage alone from a supply ramp with its
-inputs held at 0.15 V and then released, and shows the common-mode limit
-cycle that devices MB1 and MB2 remove at that held level (see the design
-failures). With the bandgap's vcm its common-mode loop keeps 8.8 deg of
-margin with the inputs held at 0.15 V, at typical. The bench holds no lower
+inputs held at 0.15 V and then released, and reads the swing of the output
+common mode and the margin of the common-mode loop in both states. The
+limit cycle that devices MB1 and MB2 remove at that held level was run on
+copies of the netlist (see the design failures). With the bandgap's vcm
+the common-mode loop keeps 8.8 deg of margin with the inputs held at
+0.15 V, at typical. The bench holds no lower
 level; what happens below it is under Not run or not met. The released
 margin was not read again (70.2 deg with the earlier vcm).
 
