@@ -63,12 +63,12 @@ and fast corners, settled with no oscillation.
 Bench ``gainstart`` (``make gain-startup``) starts the gain stage and its
 bias block alone from a supply ramp. Their inputs are held at 0.15 V, one
 level that the log outputs pass through while the log OTA slews its loads
-(with the bandgap's vcm they start lower), and are released to 0.484 V
-± 10 mV at 1 ms. The bench then measures the common-mode loop by Tian's injection at
-both input states. Variants run on copies of the netlist, so the product
-circuit is unchanged. Every figure in this section comes from that bench at
-typical on the schematic, with the earlier diode vcm, unless a corner or the
-bandgap's vcm is named.
+(with the bandgap's vcm they start lower), and are released to
+0.484 V ± 10 mV at 1 ms. The bench then measures the common-mode loop by
+Tian's injection at both input states. Variants run on copies of the
+netlist, so the product circuit is unchanged. Every figure in this section
+comes from that bench at typical on the schematic, with the earlier diode
+vcm, unless a corner or the bandgap's vcm is named.
 
 The limit cycle that can be shown belongs to the resized gain stage, and it
 lasts only while the log-pair inputs are low. With the log pair cut off, the
@@ -88,13 +88,13 @@ MB1 and MB2 are the fix at that held level. They carry the log-pair tail
 current into the stage nodes while the inputs are low, so MC1 runs at
 0.91 uA instead of 0.68 uA, the V_DS of MT5 falls only to 104 mV and the
 common-mode loop keeps 12 degrees of margin (8.8 degrees with the bandgap's
-vcm). With the inputs held at 0.15 V no oscillation starts in the bench,
-but that margin is small and agrees with the damped ringing described in
-the next section. The bench holds no lower level, and the next section
-tells what happens below it. At slow (1.08 V, 0 C), run by hand with the same deck and that corner's models, the
-margin while the inputs are held is 10 degrees, and without MB1 and MB2 the
-period is 11 us. In the table below, MT5 needs 149 mV to stay in
-saturation.
+vcm). With the inputs held at 0.15 V no oscillation starts in the bench, but
+that margin is small and agrees with the damped ringing described in the
+next section. The bench holds no lower level, and the next section tells
+what happens below it. At slow (1.08 V, 0 C), run by hand with the same deck
+and that corner's models, the margin while the inputs are held is 10
+degrees, and without MB1 and MB2 the period is 11 us. In the table below,
+MT5 needs 149 mV to stay in saturation.
 
 .. list-table::
    :header-rows: 1
@@ -164,21 +164,22 @@ so the gain-stage inputs stay low for a time. During that time the gain
 stage, before MB1 and MB2, rang between the rails with a period near 10 us.
 With the log pair cut off, the CMFB drove its sense pair towards cut-off,
 the pair's tail left saturation, the degeneration between the split tails
-was lost and the common-mode loop gain rose about 14 times at 30 kHz
-(bench gainstart). Bypass devices MB1 and MB2 (gate on the tail bias,
-source on the log-pair tails) now carry the log-pair tail current into the
-stage nodes while the inputs are low. With the inputs held at 0.15 V the
-common-mode loop then keeps the margin given in the previous section,
-although the output common mode stays at 0.22 V until the inputs rise. With the earlier diode vcm one swing with damped ringing
-remained at slow, and it had died out about 140 us into the ramp. With the
-bandgap's vcm the log outputs start below 0.15 V, where the loop has almost
-no margin: after a fast supply ramp outp and outn ring in common mode, and
-while a slow ramp is still below the operating range they oscillate in
-common mode. The function bench, which starts its test run 1.4 ms after
-the supply ramp, meets its rows at every corner and crossing. No row
-covers the held state yet; its row pm_gain_cmfb_held stands in
-``signoff/pending`` with the sleep mode. The leakage of MB1 and MB2 in
-normal operation costs 0.005 % of linearity at slow.
+was lost and the common-mode loop gain rose about 14 times at 30 kHz (bench
+gainstart). Bypass devices MB1 and MB2 (gate on the tail bias, source on the
+log-pair tails) now carry the log-pair tail current into the stage nodes
+while the inputs are low. With the inputs held at 0.15 V the common-mode
+loop then keeps the margin given in the previous section, although the
+output common mode stays at 0.22 V until the inputs rise. With the earlier
+diode vcm one swing with damped ringing remained at slow, and it had died
+out about 140 us into the ramp. With the bandgap's vcm the log outputs start
+below 0.15 V, where the loop has almost no margin: after a fast supply ramp
+outp and outn ring in common mode, and while a slow ramp is still below the
+operating range they oscillate in common mode. The function bench, which
+starts its test run 1.4 ms after the supply ramp, meets its rows at every
+corner and crossing. No row covers the held state yet; its row
+pm_gain_cmfb_held stands in ``signoff/pending`` with the sleep mode. The
+leakage of MB1 and MB2 in normal operation costs 0.005 % of linearity at
+slow.
 
 Noise of the gain stage
 -----------------------

@@ -117,11 +117,12 @@ for the reasons and attempts in the design failures. vcm comes from a
 bandgap of kit pnp diodes and rhigh ratios and reads 0.477 V to 0.482 V at
 every corner and at all eight crossings of process, supply and
 temperature without mismatch (a sigma of 7.6 mV over 30 samples at
-typical, bench ratios), and the iref pin sits at 0.38 V to 0.46 V (bench stability,
-`make crossings`). The margin rows' design target of 30 mV is not met
-(7.4 mV and 25.5 mV), as the design failures record. A test run must start
-at least 1.2 ms after the supply has come up, because the log OTA takes
-about 1 ms to slew its loads to their common mode.
+typical, bench ratios, bias block on its schematic), and the iref pin sits
+at 0.38 V to 0.46 V (bench stability, `make crossings`). The margin rows'
+design target of 30 mV is not met (7.4 mV and 25.5 mV), as the design
+failures record. A test run must start at least 1.2 ms after the supply
+has come up, because the log OTA takes about 1 ms to slew its loads to
+their common mode.
 
 The figures of the whole circuit (row function) come from bench `function`:
 the front end with its sequencer in Icarus through d_cosim, started from a

@@ -618,9 +618,9 @@ common mode and the margin of the common-mode loop in both states. The
 limit cycle that devices MB1 and MB2 remove at that held level was run on
 copies of the netlist (see the design failures). With the bandgap's vcm
 the common-mode loop keeps 8.8 deg of margin with the inputs held at
-0.15 V, at typical. The bench holds no lower
-level; what happens below it is under Not run or not met. The released
-margin was not read again (70.2 deg with the earlier vcm).
+0.15 V, at typical. The bench holds no lower level; what happens below it
+is under Not run or not met. The released margin was not read again
+(70.2 deg with the earlier vcm).
 
 ## Not run or not met
 
@@ -668,10 +668,11 @@ margin was not read again (70.2 deg with the earlier vcm).
   operating range. No row covers that state yet (pm_gain_cmfb_held stands
   in `signoff/pending` with the sleep mode).
 - The sleep mode is not built, and its rows stand in `signoff/pending`.
-- vcm under mismatch is read only at typical: bench ratios, run by
-  `signoff run` with 30 fixed-seed samples, prints vcm_v in every sample,
-  and it reads 0.460 V to 0.491 V with a sigma of 7.6 mV (bias block on
-  its schematic). The window statement under Operation and the margins
+- vcm under mismatch is read only at typical: bench ratios prints vcm_v
+  in each of its 30 fixed-seed samples, and it reads 0.460 V to 0.491 V
+  with a sigma of 7.6 mV (`signoff sim signoff/eldlogratio.toml ratios
+  --corner tt --samples 30`, log stage extracted, bias block on its
+  schematic). The window statement under Operation and the margins
   under Levels and headroom hold without mismatch, and this sigma is as
   large as the least of those margins.
 - VDD reaches vcm with 2.0e-3 to 2.6e-3 V/V at 10 kHz, against about 6e-4
