@@ -618,9 +618,9 @@ common mode and the margin of the common-mode loop in both states. The
 limit cycle that devices MB1 and MB2 remove at that held level was run on
 copies of the netlist (see the design failures). With the bandgap's vcm
 the common-mode loop keeps 8.8 deg of margin with the inputs held at
-0.15 V, at typical. The bench holds no lower level; what happens below it
-is under Not run or not met. The released margin was not read again
-(70.2 deg with the earlier vcm).
+0.15 V, at typical on the schematic. The bench holds no lower level; what
+happens below it is under Not run or not met. The released margin was not
+read again (70.2 deg with the earlier vcm).
 
 ## Not run or not met
 
@@ -661,12 +661,12 @@ is under Not run or not met. The released margin was not read again
 - No periodic noise analysis is run, and devices are silent in transient, so
   every noise figure is an estimate from .noise.
 - With its inputs held at 0.15 V the gain stage's common-mode loop keeps
-  8.8 deg of margin at typical (`make gain-startup`). At the lower levels
-  that the log outputs reach early in a start-up the loop has almost no
-  margin, so outp and outn ring in common mode after a fast supply ramp,
+  8.8 deg of margin at typical (`make gain-startup`, schematic). At the lower
+  levels that the log outputs reach early in a start-up the loop has almost
+  no margin, so outp and outn ring in common mode after a fast supply ramp,
   and oscillate in common mode while a slow ramp is still below the
-  operating range. No row covers that state yet (pm_gain_cmfb_held stands
-  in `signoff/pending` with the sleep mode).
+  operating range. No row covers that state yet (pm_gain_cmfb_held stands in
+  `signoff/pending` with the sleep mode).
 - The sleep mode is not built, and its rows stand in `signoff/pending`.
 - vcm under mismatch is read only at typical: bench ratios prints vcm_v
   in each of its 30 fixed-seed samples, and it reads 0.460 V to 0.491 V
